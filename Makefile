@@ -1,0 +1,46 @@
+# Arkdamp build, simulation and sign-off
+
+CELLS := bias_tree input_stage second_stage output_stage current_buffer req_bank miller_cap
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+NETLISTS := $(CELLS:%=build/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+
+.PHONY: all netlist sim check test venv model-sweep crossings clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# xschem needs a .xschem folder in HOME, or some runs exit 1 with no netlist
+build/%.spice: xschem/%.sch
+	@mkdir -p build $(HOME)/.xschem
+	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  --rcfile $(XSCHEMRC) -o build -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
+sim: netlist
+	signoff run signoff/arkdamp.toml -j 8 --only spec
+
+test: venv
+	$(PYTHON) -m pytest -v tests
+
+check: netlist test
+	@for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "signoff run $$config"; \
+	  signoff run $$config -j 8 || exit 1; \
+	done
+	@echo "Pending items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

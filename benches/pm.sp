@@ -1,0 +1,45 @@
+* Outer loop phase margin
+
+.include $ROOT/spice/miller_network.spice
+.include $ROOT/spice/arkdamp.spice
+.include $ROOT/benches/lib/supplies.spice
+.include $ROOT/benches/lib/scan_driver.spice
+.include $ROOT/benches/lib/code_map.spice
+
+* load point: the code matches the load unless a row sets it
+.param cload=20p iload=1m vref=1.5 code=-1
+.param load_leds={led_count(cload)}
+.param load_code={led_code(load_leds)}
+.param scan_code={code < 0 ? load_code : code}
+
+xsupplies VDD VREF IBIAS supplies vref={vref}
+vcode CODE 0 {scan_code}
+xscan VDD CODE
++ SCAN0 SCAN1 SCAN2 SCAN3 SCAN4 SCAN5 SCAN6 SCAN7 SCAN8 SCAN9 SCAN10 SCAN11 SCAN12 SCAN13 SCAN14
++ SCAN15 SCAN16 SCAN17 SCAN18 SCAN19 SCAN20 SCAN21 SCAN22 SCAN23 SCAN24 SCAN25 SCAN26 SCAN27 SCAN28
++ SCAN29 SCAN30 SCAN31 scan_driver
+
+* outer loop opened at FB by voltage injection; FB is a gate, so the ratio is exact
+vinject FB OUT dc 0 ac 1
+xdut VDD 0 VREF FB OUT IBIAS
++ SCAN0 SCAN1 SCAN2 SCAN3 SCAN4 SCAN5 SCAN6 SCAN7 SCAN8 SCAN9 SCAN10 SCAN11 SCAN12 SCAN13 SCAN14
++ SCAN15 SCAN16 SCAN17 SCAN18 SCAN19 SCAN20 SCAN21 SCAN22 SCAN23 SCAN24 SCAN25 SCAN26 SCAN27 SCAN28
++ SCAN29 SCAN30 SCAN31 arkdamp
+cload OUT 0 {cload}
+iload OUT 0 {iload}
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+
+* settle by a transient from zero; Newton alone finds false states here
+optran 0 0 0 100n 300u 0
+op
+let error_mv = (v(OUT) - v(VREF))*1000
+echo "dc_error_mv = $&error_mv"
+
+ac dec 50 100 1g
+let loop_gain = -v(OUT)/v(FB)
+wrdata loop.txt loop_gain
+.endc
+.end

@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan was reviewed twice by readers who had only the specification and the plan. The first review (R1 to R14) was answered by the second revision of the plan. The second review raised four cases (S1 to S4) against that revision. The table gives each failing case, its severity, the fix or the reason for none, and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - serious
+     - The Miller current lands on a bare N1, and above the Req zero the Miller branch is a conductance, so N1 and OUT form two integrators and the Miller loop has right-half-plane poles.
+     - N1 is damped by part of the right folding source with its gate coupled to N1 (about 100 uS above 80 kHz). NMOS dampers on GP and GN and a 4.9 pF Cm2 damp the output stage. The node model is the design tool.
+     - rows ``miller_loop_phase_margin`` and ``dark_miller_loop_phase_margin`` at every corner, ``scan`` at every corner, model test of the undamped case
+   * - R2
+     - serious
+     - The outer phase margin at the first crossing looked healthy while the loop gain crossed 0 dB again with a poor margin.
+     - Phase margin is the worst over every 0 dB crossing, and the Miller loop has its own break and row.
+     - rows ``phase_margin`` and ``miller_loop_phase_margin``, tests of the crossing search with three crossings
+   * - R3
+     - serious
+     - The Req zero sat on the code-32 crossing and the loop flattened near 0 dB above it, so the UGB ratio fell to 2.4 to 3.3.
+     - K gm_s is 6.2 gm1 (K = 4, one sensing device 233 uS). UGB is read as the first 0 dB crossing.
+     - row ``ugb_ratio`` at three corners, still open: the crossing runs (listed in pending)
+   * - R4
+     - serious
+     - Req(0) left out 32 closed switches, and a PMOS buffer left the switches off at ss, -40 C.
+     - NMOS common-gate buffer with X near 0.7 V, switches 40/0.45 (40 to 47 Ohm over corners), switch resistance counted in Req(0).
+     - row ``ugb_ratio`` at ss_cold; the model bench's Req-bank run is not built yet (listed in pending)
+   * - R5
+     - serious
+     - A 32 to 0 code change pushes several pC of switch charge through the buffer into N1 and kicks the rail.
+     - Half-size dummies driven by a matched slow driver fed with the inverted bit, and codes that change in the blanking time while the LEDs are dark.
+     - own rows ``code_change_excursion`` and ``turn_on_error`` (scan bench), row ``frame`` through all 33 codes
+   * - R6
+     - serious
+     - The sensing pair's offset reaches the input multiplied by K gm_s/gm1 and was missing from the budget.
+     - Sensing pair of 900 um2 a side (PMOS, weak inversion), input pair of 96 um2 a side, every device its own instance.
+     - row ``offset`` (30 seeded samples, both VREF values)
+   * - R7
+     - serious to minor
+     - At 3.6 V the SCAN inverters and the output gate drive hold the full supply across one device.
+     - Thick oxide for a 3.3 V supply plus 10%; no device may see more than VDD.
+     - own row ``device_voltage`` at ff_hot
+   * - R8
+     - probably serious
+     - In the 0.1 to 5 mA step the Miller network must deliver far more than its standing current, and the sensing pair leaves its linear range.
+     - The common-gate path into the 1:K sink has no bound in the undershoot direction, so the injection rises well above its 10 uA standing current; the return step is printed.
+     - rows ``undershoot`` and ``settling`` at three corners; the step bench prints the Miller current swing
+   * - R9
+     - minor
+     - An undriven SCAN word leaves Req undefined and draws crowbar current.
+     - A weak pull-up on every SCAN pin reads code 32; the code rises before the LEDs turn on and falls after they turn off.
+     - own row ``undriven_scan``; the datasheet statement is not written yet (listed in pending)
+   * - R10
+     - minor
+     - The zero formula counted Ra twice and used the sensing gm where the buffer's 1/gm belongs.
+     - Z_IN = (1 + s Cc (Req + 1/gm_cb))/(s C_DMC), Req with Ra and the switches.
+     - model tests of the zero and of the network against the closed form; row ``model_phase_margin`` is not built yet
+   * - R11
+     - minor
+     - Signed figures fail a lone max, and slewing at code 32 is slow at power-up and on a reference change.
+     - Figures are magnitudes. Power-up goes into code 0 with a longer first row, and VREF ramps in a dark row at code 0.
+     - rows ``scan`` and ``frame``
+   * - R12
+     - minor
+     - A 400/0.45 output PMOS loads N2 with 1.1 to 1.4 pF.
+     - Output PMOS 250/0.45.
+     - rows ``load_regulation`` and ``undershoot`` at ss_cold with VREF 2.7 V
+   * - R13
+     - minor
+     - The noise estimate left out the folding sources and the Miller network.
+     - Noise is taken from .noise over the whole buffer.
+     - stretch row ``noise``; the model's noise code is not built yet
+   * - R14
+     - note
+     - The CI time count left out several short runs.
+     - Each landing records its CI wall time.
+     - CI log
+   * - S1
+     - serious
+     - In the load step the Miller network needs over 100 uA while its class-A bias allows a fraction, so C_DMC collapses; biasing it for the peak would break the current and offset budgets.
+     - The injection path is class AB in the undershoot direction (common-gate buffer into the 1:K sink), so no large standing current is needed. The step bench prints the injection swing.
+     - rows ``undershoot``, ``settling``, ``offset`` and ``quiescent_current``
+   * - S2
+     - serious
+     - Before each full row the rail sits dark at code 32 with 20 pF, a point no stability row covered.
+     - Own rows at 20 pF, code 32 and no load, both VREF values, every corner.
+     - own rows ``dark_phase_margin`` and ``dark_miller_loop_phase_margin``
+   * - S3
+     - serious
+     - The blanking time had no value, so a controller could light the LEDs before the rail recovers from a code change.
+     - The code changes 0.5 us after the LEDs turn off and the LEDs turn on 4.5 us later (5 us of blanking). The excursion and the error at turn-on are gated.
+     - own rows ``code_change_excursion`` and ``turn_on_error``
+   * - S4
+     - serious
+     - Model agreement could pass at 1.5 V alone, where the output PMOS stays saturated.
+     - The model bench must cover all six load points at both VREF values in each corner, with Gm3 and the output conductance taken against load current and VREF.
+     - not built yet (listed in pending)
