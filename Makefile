@@ -27,8 +27,12 @@ $(VENV)/.installed: requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	touch $@
 
+BENCHES := pm inner ugb offset loadreg step iq noise scan frame stress
+
+# run every bench of the whole buffer at the typical corner and print the table
 sim: netlist
-	signoff run signoff/arkdamp.toml -j 8 --only spec
+	signoff sim signoff/arkdamp.toml $(BENCHES) --corner tt -j 8 --out build/signoff/sim
+	@cat build/signoff/sim/spec/table.md
 
 test: venv
 	$(PYTHON) -m pytest -v tests

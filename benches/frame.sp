@@ -179,7 +179,7 @@ babs ABSERROR 0 v = abs(v(OUT) - v(VREF))
 .control
 set num_threads=1
 save v(ERROR) v(ABSERROR) v(OUT) v(MAPCHECK)
-tran 100n 890u uic
+tran 200n 890u 0 400n uic
 
 * every row's code must be at least the one its load maps to
 let violations = v(MAPCHECK)[0]

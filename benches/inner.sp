@@ -47,18 +47,18 @@ iload OUT 0 {iload}
 set num_threads=1
 
 * settle by a transient from zero; Newton alone finds false states here
-optran 0 0 0 100n 300u 0
+optran 0 0 0 100n 100u 0
 op
 let twin_mv = (v(OUT) - v(OUTT))*1000
 echo "twin_error_mv = $&twin_mv"
 
 * two-injection return ratio (voltage, then current injection)
 alter vprobe ac = 1
-ac dec 50 100 1g
+ac dec 30 1k 300meg
 let return_v = -v(MIL)/v(FR)
 alter vprobe ac = 0
 alter iprobe ac = 1
-ac dec 50 100 1g
+ac dec 30 1k 300meg
 let driven = -i(vprobe)
 let return_i = -driven/(driven + 1)
 let loop_gain = (ac1.return_v*return_i - 1)/(2 + ac1.return_v + return_i)

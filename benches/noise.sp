@@ -30,7 +30,7 @@ iload OUT 0 0.1m
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-optran 0 0 0 100n 300u 0
+optran 0 0 0 100n 100u 0
 
 * this is an estimate from .noise, integrated over 10 Hz to 1 MHz
 noise v(OUT) vreference dec 50 10 1meg

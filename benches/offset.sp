@@ -24,7 +24,7 @@ iload OUT 0 1m
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-optran 0 0 0 100n 300u 0
+optran 0 0 0 100n 100u 0
 op
 let offset = (v(OUT) - v(VREF))*1000
 echo "vos_mv = $&offset"

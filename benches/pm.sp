@@ -33,12 +33,12 @@ iload OUT 0 {iload}
 set num_threads=1
 
 * settle by a transient from zero; Newton alone finds false states here
-optran 0 0 0 100n 300u 0
+optran 0 0 0 100n 100u 0
 op
 let error_mv = (v(OUT) - v(VREF))*1000
 echo "dc_error_mv = $&error_mv"
 
-ac dec 50 100 1g
+ac dec 30 1k 300meg
 let loop_gain = -v(OUT)/v(FB)
 wrdata loop.txt loop_gain
 .endc

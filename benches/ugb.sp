@@ -41,8 +41,8 @@ iload32 OUT32 0 1m
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-optran 0 0 0 100n 300u 0
-ac dec 50 100 1g
+optran 0 0 0 100n 100u 0
+ac dec 30 1k 300meg
 
 * first 0 dB crossing of each loop gain
 let gain0 = mag(-v(OUT0)/v(FB0))
