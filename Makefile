@@ -7,7 +7,7 @@ PYTHON := $(VENV)/bin/python
 NETLISTS := $(CELLS:%=build/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlist sim check test venv model-sweep crossings clean
+.PHONY: all netlist sim check test venv model-sweep crossings clean layout layout-png
 
 all: netlist
 
@@ -37,7 +37,7 @@ sim: netlist
 test: venv
 	$(PYTHON) -m pytest -v tests
 
-check: netlist test
+check: netlist layout test
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; \
@@ -48,3 +48,13 @@ check: netlist test
 
 clean:
 	rm -rf build
+
+# draw the core (input stage, Req bank, Cc) into build/gds and picture it in doc/
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout:
+	@mkdir -p build/gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/core.py
+
+layout-png: layout
+	klayout -zz -r layout/png.py

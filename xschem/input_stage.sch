@@ -142,10 +142,6 @@ C {lab_pin.sym} 920 1370 0 1 {name=l97 lab=AR}
 C {lab_pin.sym} 880 1400 0 0 {name=l98 lab=M}
 C {lab_pin.sym} 920 1430 0 1 {name=l99 lab=VSS}
 C {lab_pin.sym} 920 1400 0 1 {name=l100 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1300 1200 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1300 1170 0 1 {name=l101 lab=N1}
-C {lab_pin.sym} 1300 1230 0 1 {name=l102 lab=VSS}
-T {N1 wire} 1360 1180 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -200 -380 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -200 -360 0 0 {name=p3 lab=VREF}

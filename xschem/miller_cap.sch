@@ -9,13 +9,6 @@ C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CC model=cap_cmim w=53u l=53u m=1 spice
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=Y}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=OUT}
 T {4.2 pF, K Cc near 17 pF} 60 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 0 0 0 {name=CW1 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 300 -30 0 1 {name=l3 lab=Y}
-C {lab_pin.sym} 300 30 0 1 {name=l4 lab=VSS}
-T {plate wires} 360 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 500 0 0 0 {name=CW2 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 500 -30 0 1 {name=l5 lab=OUT}
-C {lab_pin.sym} 500 30 0 1 {name=l6 lab=VSS}
 C {iopin.sym} -200 -400 0 0 {name=p1 lab=Y}
 C {iopin.sym} -200 -380 0 0 {name=p2 lab=OUT}
 C {iopin.sym} -200 -360 0 0 {name=p3 lab=VSS}

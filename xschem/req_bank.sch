@@ -18,7 +18,6 @@ within 1 % over corners. At 20u the pair holds 4 %
 more, or 0.25 pC over 32 bits.} 740 100 0 0 0.2 0.2 {}
 T {rsil at minimum width is 1.0k
 by the kit formula.} -60 420 0 0 0.2 0.2 {}
-T {Estimated wire load} 400 420 0 0 0.2 0.2 {}
 T {Gate driver} -40 540 0 0 0.4 0.4 {}
 T {The switching pair is short, so little of its
 channel charge reaches GATE. Long always-on
@@ -92,15 +91,6 @@ m=1
 }
 C {devices/lab_pin.sym} 0 290 0 0 {name=l15 lab=S[32]}
 C {devices/lab_pin.sym} 0 350 0 0 {name=l16 lab=X}
-C {sg13g2_pr/cap_cpara.sym} 420 320 0 0 {name=CS[1:32] model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 420 290 0 0 {name=l17 lab=S[1:32]}
-C {devices/lab_pin.sym} 420 350 0 0 {name=l18 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 620 320 0 0 {name=CY model=cparasitic C=30f spiceprefix=X}
-C {devices/lab_pin.sym} 620 290 0 0 {name=l19 lab=Y}
-C {devices/lab_pin.sym} 620 350 0 0 {name=l20 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 820 320 0 0 {name=CX model=cparasitic C=30f spiceprefix=X}
-C {devices/lab_pin.sym} 820 290 0 0 {name=l21 lab=X}
-C {devices/lab_pin.sym} 820 350 0 0 {name=l22 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 640 0 0 {name=MPR[0:31]
 l=8u
 w=0.3u
