@@ -51,13 +51,13 @@ C {lab_pin.sym} 920 230 0 1 {name=l29 lab=DNR}
 C {lab_pin.sym} 880 200 0 0 {name=l30 lab=DMR}
 C {lab_pin.sym} 920 170 0 1 {name=l31 lab=VDD}
 C {lab_pin.sym} 920 200 0 1 {name=l32 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 500 0 0 {name=MT1 l=4u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 500 0 0 {name=MT1 l=4u w=17u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 530 0 1 {name=l33 lab=TS}
 C {lab_pin.sym} -20 500 0 0 {name=l34 lab=VBP}
 C {lab_pin.sym} 20 470 0 1 {name=l35 lab=VDD}
 C {lab_pin.sym} 20 500 0 1 {name=l36 lab=VDD}
-T {tail halves, 10 uA each} 60 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 500 0 0 {name=MT2 l=4u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {tail halves, 8.5 uA each, K gm_s near 5 gm1} 60 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 500 0 0 {name=MT2 l=4u w=17u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 530 0 1 {name=l37 lab=TS}
 C {lab_pin.sym} 280 500 0 0 {name=l38 lab=VBP}
 C {lab_pin.sym} 320 470 0 1 {name=l39 lab=VDD}

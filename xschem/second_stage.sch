@@ -74,16 +74,16 @@ C {lab_pin.sym} 1820 230 0 1 {name=l47 lab=GP}
 C {lab_pin.sym} 1780 200 0 0 {name=l48 lab=P2}
 C {lab_pin.sym} 1820 170 0 1 {name=l49 lab=VDD}
 C {lab_pin.sym} 1820 200 0 1 {name=l50 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 400 0 0 {name=MDPa l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 400 0 0 {name=MDPa l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 370 0 1 {name=l51 lab=GP}
 C {lab_pin.sym} 280 400 0 0 {name=l52 lab=GDP}
-C {lab_pin.sym} 320 430 0 1 {name=l53 lab=VSS}
+C {lab_pin.sym} 320 430 0 1 {name=l53 lab=LP}
 C {lab_pin.sym} 320 400 0 1 {name=l54 lab=VSS}
-T {NMOS dampers on GP} 360 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 400 0 0 {name=MDPb l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {NMOS dampers on GP, 5 uA each} 360 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 400 0 0 {name=MDPb l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 370 0 1 {name=l55 lab=GP}
 C {lab_pin.sym} 580 400 0 0 {name=l56 lab=GDP}
-C {lab_pin.sym} 620 430 0 1 {name=l57 lab=VSS}
+C {lab_pin.sym} 620 430 0 1 {name=l57 lab=LP}
 C {lab_pin.sym} 620 400 0 1 {name=l58 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 900 400 0 0 {name=CDP model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
 C {lab_pin.sym} 900 370 0 1 {name=l59 lab=GP}
@@ -112,7 +112,7 @@ C {lab_pin.sym} 920 600 0 1 {name=l74 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 600 0 0 {name=MDN l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 1 {name=l75 lab=GN}
 C {lab_pin.sym} 1180 600 0 0 {name=l76 lab=GDN}
-C {lab_pin.sym} 1220 630 0 1 {name=l77 lab=VSS}
+C {lab_pin.sym} 1220 630 0 1 {name=l77 lab=LN}
 C {lab_pin.sym} 1220 600 0 1 {name=l78 lab=VSS}
 T {quarter of the sink damps GN} 1260 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 600 0 0 {name=CDN model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
@@ -123,6 +123,24 @@ C {sg13g2_pr/rppd.sym} 1800 600 0 0 {name=RDN w=0.5u l=1900u model=rppd body=VSS
 C {lab_pin.sym} 1800 570 0 1 {name=l81 lab=GDN}
 C {lab_pin.sym} 1800 630 0 1 {name=l82 lab=IBIAS}
 T {1 MOhm} 1860 580 0 0 0.2 0.2 {}
+T {damper current limits} 300 820 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 900 0 0 {name=MLP l=4u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 870 0 1 {name=l83 lab=LP}
+C {lab_pin.sym} 280 900 0 0 {name=l84 lab=IBIAS}
+C {lab_pin.sym} 320 930 0 1 {name=l85 lab=VSS}
+C {lab_pin.sym} 320 900 0 1 {name=l86 lab=VSS}
+T {The GP dampers sink through this 20 uA
+limit, twice their standing current. Without
+it a fast rise of OUT couples the damper gates
+up through CDP, the dampers swallow the whole
+drive into GP and the output PMOS stays on.} 360 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 900 0 0 {name=MLN l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 870 0 1 {name=l87 lab=LN}
+C {lab_pin.sym} 1180 900 0 0 {name=l88 lab=IBIAS}
+C {lab_pin.sym} 1220 930 0 1 {name=l89 lab=VSS}
+C {lab_pin.sym} 1220 900 0 1 {name=l90 lab=VSS}
+T {5 uA limit, so GN can rise and
+the output NMOS sink the released load} 1260 880 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -200 -380 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -200 -360 0 0 {name=p3 lab=N1}
