@@ -5,11 +5,11 @@
 .include $ROOT/benches/lib/scan_driver.spice
 .include $ROOT/benches/lib/led.spice
 .include $ROOT/benches/lib/code_map.spice
+.include $ROOT/benches/lib/matrix.spice
 
 * Every code once, rising. Each row lights the most LEDs whose mapped code
 * does not exceed it, so codes 1 to 4 light none. Rows 0 to 16 run at 1.5 V,
 * a dark row at code 0 ramps VREF to 2.7 V in 10 us, and the rest run at 2.7 V.
-.param led_current=102.1u
 .param leds0=0 code0=0
 .param leds1=0 code1=1
 .param leds2=0 code2=2
@@ -50,31 +50,60 @@
 vmapcheck MAPCHECK 0 {map_violations}
 rmapcheck MAPCHECK 0 1meg
 
+* Row timing as in the six-row bench. Slots 32 and 33 select rows 0 and 1
+* again, since the panel has 32 rows.
+.param t_lit=20u t_row={t_lit+t_blank}
+.param end0=60u end1={end0+t_row} end2={end1+t_row} end3={end2+t_row} end4={end3+t_row} end5={end4+t_row}
++ end6={end5+t_row} end7={end6+t_row} end8={end7+t_row} end9={end8+t_row} end10={end9+t_row} end11={end10+t_row}
++ end12={end11+t_row} end13={end12+t_row} end14={end13+t_row} end15={end14+t_row} end16={end15+t_row} end17={end16+t_row}
++ end18={end17+t_row} end19={end18+t_row} end20={end19+t_row} end21={end20+t_row} end22={end21+t_row} end23={end22+t_row}
++ end24={end23+t_row} end25={end24+t_row} end26={end25+t_row} end27={end26+t_row} end28={end27+t_row} end29={end28+t_row}
++ end30={end29+t_row} end31={end30+t_row} end32={end31+t_row} end33={end32+t_row}
+.csparam end0={end0} t_row={t_row} t_set={t_set} t_blank={t_blank}
+
 * supplies written out here because VREF ramps
 vsupply supply 0 pwl(0 0 10u {vdd})
 rsupply supply VDD 1
-vreference reference 0 pwl(0 1.5 467u 1.5 477u 2.7)
+vreference reference 0 pwl(0 1.5 {end16+t_blank+2u} 1.5 {end16+t_blank+12u} 2.7)
 rreference reference VREF 1k
 ibias 0 IBIAS 10u
 rbias IBIAS 0 10meg
 
-* blanking and timing as in the six-row bench
-vcode CODE 0 pwl(0u {code0} 60.500u {code0} 60.520u {code1} 85.500u {code1} 85.520u {code2} 
-+ 110.500u {code2} 110.520u {code3} 135.500u {code3} 135.520u {code4} 160.500u {code4} 
-+ 160.520u {code5} 185.500u {code5} 185.520u {code6} 210.500u {code6} 210.520u {code7} 
-+ 235.500u {code7} 235.520u {code8} 260.500u {code8} 260.520u {code9} 285.500u {code9} 
-+ 285.520u {code10} 310.500u {code10} 310.520u {code11} 335.500u {code11} 
-+ 335.520u {code12} 360.500u {code12} 360.520u {code13} 385.500u {code13} 
-+ 385.520u {code14} 410.500u {code14} 410.520u {code15} 435.500u {code15} 
-+ 435.520u {code16} 460.500u {code16} 460.520u {code17} 485.500u {code17} 
-+ 485.520u {code18} 510.500u {code18} 510.520u {code19} 535.500u {code19} 
-+ 535.520u {code20} 560.500u {code20} 560.520u {code21} 585.500u {code21} 
-+ 585.520u {code22} 610.500u {code22} 610.520u {code23} 635.500u {code23} 
-+ 635.520u {code24} 660.500u {code24} 660.520u {code25} 685.500u {code25} 
-+ 685.520u {code26} 710.500u {code26} 710.520u {code27} 735.500u {code27} 
-+ 735.520u {code28} 760.500u {code28} 760.520u {code29} 785.500u {code29} 
-+ 785.520u {code30} 810.500u {code30} 810.520u {code31} 835.500u {code31} 
-+ 835.520u {code32} 860.500u {code32} 860.520u {code33})
+* code falls t_low after each row and rises to the next row's code at t_set
+vcode CODE 0 pwl(0 {code0}
++ {end0+t_low} {code0} {end0+t_low+t_code_edge} 0 {end0+t_set} 0 {end0+t_set+t_code_edge} {code1}
++ {end1+t_low} {code1} {end1+t_low+t_code_edge} 0 {end1+t_set} 0 {end1+t_set+t_code_edge} {code2}
++ {end2+t_low} {code2} {end2+t_low+t_code_edge} 0 {end2+t_set} 0 {end2+t_set+t_code_edge} {code3}
++ {end3+t_low} {code3} {end3+t_low+t_code_edge} 0 {end3+t_set} 0 {end3+t_set+t_code_edge} {code4}
++ {end4+t_low} {code4} {end4+t_low+t_code_edge} 0 {end4+t_set} 0 {end4+t_set+t_code_edge} {code5}
++ {end5+t_low} {code5} {end5+t_low+t_code_edge} 0 {end5+t_set} 0 {end5+t_set+t_code_edge} {code6}
++ {end6+t_low} {code6} {end6+t_low+t_code_edge} 0 {end6+t_set} 0 {end6+t_set+t_code_edge} {code7}
++ {end7+t_low} {code7} {end7+t_low+t_code_edge} 0 {end7+t_set} 0 {end7+t_set+t_code_edge} {code8}
++ {end8+t_low} {code8} {end8+t_low+t_code_edge} 0 {end8+t_set} 0 {end8+t_set+t_code_edge} {code9}
++ {end9+t_low} {code9} {end9+t_low+t_code_edge} 0 {end9+t_set} 0 {end9+t_set+t_code_edge} {code10}
++ {end10+t_low} {code10} {end10+t_low+t_code_edge} 0 {end10+t_set} 0 {end10+t_set+t_code_edge} {code11}
++ {end11+t_low} {code11} {end11+t_low+t_code_edge} 0 {end11+t_set} 0 {end11+t_set+t_code_edge} {code12}
++ {end12+t_low} {code12} {end12+t_low+t_code_edge} 0 {end12+t_set} 0 {end12+t_set+t_code_edge} {code13}
++ {end13+t_low} {code13} {end13+t_low+t_code_edge} 0 {end13+t_set} 0 {end13+t_set+t_code_edge} {code14}
++ {end14+t_low} {code14} {end14+t_low+t_code_edge} 0 {end14+t_set} 0 {end14+t_set+t_code_edge} {code15}
++ {end15+t_low} {code15} {end15+t_low+t_code_edge} 0 {end15+t_set} 0 {end15+t_set+t_code_edge} {code16}
++ {end16+t_low} {code16} {end16+t_low+t_code_edge} 0 {end16+t_set} 0 {end16+t_set+t_code_edge} {code17}
++ {end17+t_low} {code17} {end17+t_low+t_code_edge} 0 {end17+t_set} 0 {end17+t_set+t_code_edge} {code18}
++ {end18+t_low} {code18} {end18+t_low+t_code_edge} 0 {end18+t_set} 0 {end18+t_set+t_code_edge} {code19}
++ {end19+t_low} {code19} {end19+t_low+t_code_edge} 0 {end19+t_set} 0 {end19+t_set+t_code_edge} {code20}
++ {end20+t_low} {code20} {end20+t_low+t_code_edge} 0 {end20+t_set} 0 {end20+t_set+t_code_edge} {code21}
++ {end21+t_low} {code21} {end21+t_low+t_code_edge} 0 {end21+t_set} 0 {end21+t_set+t_code_edge} {code22}
++ {end22+t_low} {code22} {end22+t_low+t_code_edge} 0 {end22+t_set} 0 {end22+t_set+t_code_edge} {code23}
++ {end23+t_low} {code23} {end23+t_low+t_code_edge} 0 {end23+t_set} 0 {end23+t_set+t_code_edge} {code24}
++ {end24+t_low} {code24} {end24+t_low+t_code_edge} 0 {end24+t_set} 0 {end24+t_set+t_code_edge} {code25}
++ {end25+t_low} {code25} {end25+t_low+t_code_edge} 0 {end25+t_set} 0 {end25+t_set+t_code_edge} {code26}
++ {end26+t_low} {code26} {end26+t_low+t_code_edge} 0 {end26+t_set} 0 {end26+t_set+t_code_edge} {code27}
++ {end27+t_low} {code27} {end27+t_low+t_code_edge} 0 {end27+t_set} 0 {end27+t_set+t_code_edge} {code28}
++ {end28+t_low} {code28} {end28+t_low+t_code_edge} 0 {end28+t_set} 0 {end28+t_set+t_code_edge} {code29}
++ {end29+t_low} {code29} {end29+t_low+t_code_edge} 0 {end29+t_set} 0 {end29+t_set+t_code_edge} {code30}
++ {end30+t_low} {code30} {end30+t_low+t_code_edge} 0 {end30+t_set} 0 {end30+t_set+t_code_edge} {code31}
++ {end31+t_low} {code31} {end31+t_low+t_code_edge} 0 {end31+t_set} 0 {end31+t_set+t_code_edge} {code32}
++ {end32+t_low} {code32} {end32+t_low+t_code_edge} 0 {end32+t_set} 0 {end32+t_set+t_code_edge} {code33})
 xscan VDD CODE
 + SCAN0 SCAN1 SCAN2 SCAN3 SCAN4 SCAN5 SCAN6 SCAN7 SCAN8 SCAN9 SCAN10 SCAN11 SCAN12 SCAN13 SCAN14
 + SCAN15 SCAN16 SCAN17 SCAN18 SCAN19 SCAN20 SCAN21 SCAN22 SCAN23 SCAN24 SCAN25 SCAN26 SCAN27 SCAN28
@@ -84,316 +113,179 @@ xdut VDD 0 VREF OUT OUT IBIAS
 + SCAN15 SCAN16 SCAN17 SCAN18 SCAN19 SCAN20 SCAN21 SCAN22 SCAN23 SCAN24 SCAN25 SCAN26 SCAN27 SCAN28
 + SCAN29 SCAN30 SCAN31 arkdamp
 crail OUT 0 20p
-ifloor OUT 0 0.1m
 
-* LED rows
-drow5 OUT cathode5 microled area={leds5}
-ichannel5 cathode5 0 pwl(0u 0 165u 0 165.100u {leds5*led_current} 185u {leds5*led_current} 185.100u 0)
-rleak5 cathode5 0 1g
-drow6 OUT cathode6 microled area={leds6}
-ichannel6 cathode6 0 pwl(0u 0 190u 0 190.100u {leds6*led_current} 210u {leds6*led_current} 210.100u 0)
-rleak6 cathode6 0 1g
-drow7 OUT cathode7 microled area={leds7}
-ichannel7 cathode7 0 pwl(0u 0 215u 0 215.100u {leds7*led_current} 235u {leds7*led_current} 235.100u 0)
-rleak7 cathode7 0 1g
-drow8 OUT cathode8 microled area={leds8}
-ichannel8 cathode8 0 pwl(0u 0 240u 0 240.100u {leds8*led_current} 260u {leds8*led_current} 260.100u 0)
-rleak8 cathode8 0 1g
-drow9 OUT cathode9 microled area={leds9}
-ichannel9 cathode9 0 pwl(0u 0 265u 0 265.100u {leds9*led_current} 285u {leds9*led_current} 285.100u 0)
-rleak9 cathode9 0 1g
-drow10 OUT cathode10 microled area={leds10}
-ichannel10 cathode10 0 pwl(0u 0 290u 0 290.100u {leds10*led_current} 310u {leds10*led_current} 310.100u 0)
-rleak10 cathode10 0 1g
-drow11 OUT cathode11 microled area={leds11}
-ichannel11 cathode11 0 pwl(0u 0 315u 0 315.100u {leds11*led_current} 335u {leds11*led_current} 335.100u 0)
-rleak11 cathode11 0 1g
-drow12 OUT cathode12 microled area={leds12}
-ichannel12 cathode12 0 pwl(0u 0 340u 0 340.100u {leds12*led_current} 360u {leds12*led_current} 360.100u 0)
-rleak12 cathode12 0 1g
-drow13 OUT cathode13 microled area={leds13}
-ichannel13 cathode13 0 pwl(0u 0 365u 0 365.100u {leds13*led_current} 385u {leds13*led_current} 385.100u 0)
-rleak13 cathode13 0 1g
-drow14 OUT cathode14 microled area={leds14}
-ichannel14 cathode14 0 pwl(0u 0 390u 0 390.100u {leds14*led_current} 410u {leds14*led_current} 410.100u 0)
-rleak14 cathode14 0 1g
-drow15 OUT cathode15 microled area={leds15}
-ichannel15 cathode15 0 pwl(0u 0 415u 0 415.100u {leds15*led_current} 435u {leds15*led_current} 435.100u 0)
-rleak15 cathode15 0 1g
-drow16 OUT cathode16 microled area={leds16}
-ichannel16 cathode16 0 pwl(0u 0 440u 0 440.100u {leds16*led_current} 460u {leds16*led_current} 460.100u 0)
-rleak16 cathode16 0 1g
-drow18 OUT cathode18 microled area={leds18}
-ichannel18 cathode18 0 pwl(0u 0 490u 0 490.100u {leds18*led_current} 510u {leds18*led_current} 510.100u 0)
-rleak18 cathode18 0 1g
-drow19 OUT cathode19 microled area={leds19}
-ichannel19 cathode19 0 pwl(0u 0 515u 0 515.100u {leds19*led_current} 535u {leds19*led_current} 535.100u 0)
-rleak19 cathode19 0 1g
-drow20 OUT cathode20 microled area={leds20}
-ichannel20 cathode20 0 pwl(0u 0 540u 0 540.100u {leds20*led_current} 560u {leds20*led_current} 560.100u 0)
-rleak20 cathode20 0 1g
-drow21 OUT cathode21 microled area={leds21}
-ichannel21 cathode21 0 pwl(0u 0 565u 0 565.100u {leds21*led_current} 585u {leds21*led_current} 585.100u 0)
-rleak21 cathode21 0 1g
-drow22 OUT cathode22 microled area={leds22}
-ichannel22 cathode22 0 pwl(0u 0 590u 0 590.100u {leds22*led_current} 610u {leds22*led_current} 610.100u 0)
-rleak22 cathode22 0 1g
-drow23 OUT cathode23 microled area={leds23}
-ichannel23 cathode23 0 pwl(0u 0 615u 0 615.100u {leds23*led_current} 635u {leds23*led_current} 635.100u 0)
-rleak23 cathode23 0 1g
-drow24 OUT cathode24 microled area={leds24}
-ichannel24 cathode24 0 pwl(0u 0 640u 0 640.100u {leds24*led_current} 660u {leds24*led_current} 660.100u 0)
-rleak24 cathode24 0 1g
-drow25 OUT cathode25 microled area={leds25}
-ichannel25 cathode25 0 pwl(0u 0 665u 0 665.100u {leds25*led_current} 685u {leds25*led_current} 685.100u 0)
-rleak25 cathode25 0 1g
-drow26 OUT cathode26 microled area={leds26}
-ichannel26 cathode26 0 pwl(0u 0 690u 0 690.100u {leds26*led_current} 710u {leds26*led_current} 710.100u 0)
-rleak26 cathode26 0 1g
-drow27 OUT cathode27 microled area={leds27}
-ichannel27 cathode27 0 pwl(0u 0 715u 0 715.100u {leds27*led_current} 735u {leds27*led_current} 735.100u 0)
-rleak27 cathode27 0 1g
-drow28 OUT cathode28 microled area={leds28}
-ichannel28 cathode28 0 pwl(0u 0 740u 0 740.100u {leds28*led_current} 760u {leds28*led_current} 760.100u 0)
-rleak28 cathode28 0 1g
-drow29 OUT cathode29 microled area={leds29}
-ichannel29 cathode29 0 pwl(0u 0 765u 0 765.100u {leds29*led_current} 785u {leds29*led_current} 785.100u 0)
-rleak29 cathode29 0 1g
-drow30 OUT cathode30 microled area={leds30}
-ichannel30 cathode30 0 pwl(0u 0 790u 0 790.100u {leds30*led_current} 810u {leds30*led_current} 810.100u 0)
-rleak30 cathode30 0 1g
-drow31 OUT cathode31 microled area={leds31}
-ichannel31 cathode31 0 pwl(0u 0 815u 0 815.100u {leds31*led_current} 835u {leds31*led_current} 835.100u 0)
-rleak31 cathode31 0 1g
-drow32 OUT cathode32 microled area={leds32}
-ichannel32 cathode32 0 pwl(0u 0 840u 0 840.100u {leds32*led_current} 860u {leds32*led_current} 860.100u 0)
-rleak32 cathode32 0 1g
-drow33 OUT cathode33 microled area={leds33}
-ichannel33 cathode33 0 pwl(0u 0 865u 0 865.100u {leds33*led_current} 885u {leds33*led_current} 885.100u 0)
-rleak33 cathode33 0 1g
+* Panel with dark rows floating, the harsher condition in the six-row bench
+* at turn-on and during code changes. Held dark rows give a larger row-end
+* error there, but a held frame stalls ngspice at the code step of slot 26
+* (688 us). The 48 columns form six groups of 17, 16, 8, 4, 2 and 1, and
+* each row lights the groups that add up to its count. A group's columns
+* have the same parts, drives and starting state, so their voltages stay
+* equal and each group is exactly one node with its parts scaled by its size.
+.param held=0
+.func rest(n) {n >= 17 ? n - 17 : n}
+.func lit(n, size) {size == 17 ? (n >= 17 ? 1 : 0) : floor(rest(n)/size) - 2*floor(rest(n)/(2*size))}
 
-berror ERROR 0 v = v(OUT) - v(VREF)
-babs ABSERROR 0 v = abs(v(OUT) - v(VREF))
+.subckt frame_row RAIL VDD C17 C16 C8 C4 C2 C1 close=1 open=2 close2=3 open2=4
+xrow RAIL LINE VDD 0 matrix_row held={held} close={close} open={open} close2={close2} open2={open2}
+d17 LINE C17 microled area=17
+d16 LINE C16 microled area=16
+d8 LINE C8 microled area=8
+d4 LINE C4 microled area=4
+d2 LINE C2 microled area=2
+d1 LINE C1 microled area=1
+.ends
+
+* sinks of one lit row
+.subckt frame_slot C17 C16 C8 C4 C2 C1 leds=0 start=1 stop=2
+venable ENABLE 0 pwl(0 0 {start} 0 {start+t_sink_edge} 1 {stop} 1 {stop+t_sink_edge} 0)
+xsink17 C17 0 ENABLE matrix_sink columns={17*lit(leds, 17)}
+xsink16 C16 0 ENABLE matrix_sink columns={16*lit(leds, 16)}
+xsink8 C8 0 ENABLE matrix_sink columns={8*lit(leds, 8)}
+xsink4 C4 0 ENABLE matrix_sink columns={4*lit(leds, 4)}
+xsink2 C2 0 ENABLE matrix_sink columns={2*lit(leds, 2)}
+xsink1 C1 0 ENABLE matrix_sink columns={lit(leds, 1)}
+.ends
+
+* column groups, their sinks driven by the slots below
+xcolumn17 COLUMN17 0 0 matrix_column columns=17
+xcolumn16 COLUMN16 0 0 matrix_column columns=16
+xcolumn8 COLUMN8 0 0 matrix_column columns=8
+xcolumn4 COLUMN4 0 0 matrix_column columns=4
+xcolumn2 COLUMN2 0 0 matrix_column columns=2
+xcolumn1 COLUMN1 0 0 matrix_column columns=1
+
+* rows, the first selected just after power-up
+xrow0 OUT VDD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_row close=0.1u open={end0+t_open}
++ close2={end31+t_close} open2={end32+t_open}
+xrow1 OUT VDD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_row close={end0+t_close} open={end1+t_open}
++ close2={end32+t_close} open2={end33+t_open}
+xrow2 OUT VDD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_row close={end1+t_close} open={end2+t_open}
+xrow3 OUT VDD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_row close={end2+t_close} open={end3+t_open}
+xrow4 OUT VDD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_row close={end3+t_close} open={end4+t_open}
+xrow5 OUT VDD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_row close={end4+t_close} open={end5+t_open}
+xrow6 OUT VDD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_row close={end5+t_close} open={end6+t_open}
+xrow7 OUT VDD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_row close={end6+t_close} open={end7+t_open}
+xrow8 OUT VDD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_row close={end7+t_close} open={end8+t_open}
+xrow9 OUT VDD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_row close={end8+t_close} open={end9+t_open}
+xrow10 OUT VDD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_row close={end9+t_close} open={end10+t_open}
+xrow11 OUT VDD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_row close={end10+t_close} open={end11+t_open}
+xrow12 OUT VDD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_row close={end11+t_close} open={end12+t_open}
+xrow13 OUT VDD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_row close={end12+t_close} open={end13+t_open}
+xrow14 OUT VDD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_row close={end13+t_close} open={end14+t_open}
+xrow15 OUT VDD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_row close={end14+t_close} open={end15+t_open}
+xrow16 OUT VDD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_row close={end15+t_close} open={end16+t_open}
+xrow17 OUT VDD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_row close={end16+t_close} open={end17+t_open}
+xrow18 OUT VDD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_row close={end17+t_close} open={end18+t_open}
+xrow19 OUT VDD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_row close={end18+t_close} open={end19+t_open}
+xrow20 OUT VDD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_row close={end19+t_close} open={end20+t_open}
+xrow21 OUT VDD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_row close={end20+t_close} open={end21+t_open}
+xrow22 OUT VDD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_row close={end21+t_close} open={end22+t_open}
+xrow23 OUT VDD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_row close={end22+t_close} open={end23+t_open}
+xrow24 OUT VDD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_row close={end23+t_close} open={end24+t_open}
+xrow25 OUT VDD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_row close={end24+t_close} open={end25+t_open}
+xrow26 OUT VDD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_row close={end25+t_close} open={end26+t_open}
+xrow27 OUT VDD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_row close={end26+t_close} open={end27+t_open}
+xrow28 OUT VDD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_row close={end27+t_close} open={end28+t_open}
+xrow29 OUT VDD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_row close={end28+t_close} open={end29+t_open}
+xrow30 OUT VDD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_row close={end29+t_close} open={end30+t_open}
+xrow31 OUT VDD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_row close={end30+t_close} open={end31+t_open}
+
+* lit rows
+xslot1 COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_slot leds={leds1} start={end0+t_blank} stop={end1}
+xslot2 COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_slot leds={leds2} start={end1+t_blank} stop={end2}
+xslot3 COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_slot leds={leds3} start={end2+t_blank} stop={end3}
+xslot4 COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_slot leds={leds4} start={end3+t_blank} stop={end4}
+xslot5 COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_slot leds={leds5} start={end4+t_blank} stop={end5}
+xslot6 COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_slot leds={leds6} start={end5+t_blank} stop={end6}
+xslot7 COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_slot leds={leds7} start={end6+t_blank} stop={end7}
+xslot8 COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_slot leds={leds8} start={end7+t_blank} stop={end8}
+xslot9 COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_slot leds={leds9} start={end8+t_blank} stop={end9}
+xslot10 COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_slot leds={leds10} start={end9+t_blank} stop={end10}
+xslot11 COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_slot leds={leds11} start={end10+t_blank} stop={end11}
+xslot12 COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_slot leds={leds12} start={end11+t_blank} stop={end12}
+xslot13 COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_slot leds={leds13} start={end12+t_blank} stop={end13}
+xslot14 COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_slot leds={leds14} start={end13+t_blank} stop={end14}
+xslot15 COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_slot leds={leds15} start={end14+t_blank} stop={end15}
+xslot16 COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_slot leds={leds16} start={end15+t_blank} stop={end16}
+xslot17 COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_slot leds={leds17} start={end16+t_blank} stop={end17}
+xslot18 COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_slot leds={leds18} start={end17+t_blank} stop={end18}
+xslot19 COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_slot leds={leds19} start={end18+t_blank} stop={end19}
+xslot20 COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_slot leds={leds20} start={end19+t_blank} stop={end20}
+xslot21 COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_slot leds={leds21} start={end20+t_blank} stop={end21}
+xslot22 COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_slot leds={leds22} start={end21+t_blank} stop={end22}
+xslot23 COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_slot leds={leds23} start={end22+t_blank} stop={end23}
+xslot24 COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_slot leds={leds24} start={end23+t_blank} stop={end24}
+xslot25 COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_slot leds={leds25} start={end24+t_blank} stop={end25}
+xslot26 COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_slot leds={leds26} start={end25+t_blank} stop={end26}
+xslot27 COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_slot leds={leds27} start={end26+t_blank} stop={end27}
+xslot28 COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_slot leds={leds28} start={end27+t_blank} stop={end28}
+xslot29 COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_slot leds={leds29} start={end28+t_blank} stop={end29}
+xslot30 COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_slot leds={leds30} start={end29+t_blank} stop={end30}
+xslot31 COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_slot leds={leds31} start={end30+t_blank} stop={end31}
+xslot32 COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_slot leds={leds32} start={end31+t_blank} stop={end32}
+xslot33 COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_slot leds={leds33} start={end32+t_blank} stop={end33}
 
 .option method=gear reltol=3e-4
 .control
 set num_threads=1
-save v(ERROR) v(ABSERROR) v(OUT) v(MAPCHECK)
+save v(OUT) v(VREF) v(MAPCHECK)
 tran 200n 890u 0 400n uic
 
 * every row's code must be at least the one its load maps to
 let violations = v(MAPCHECK)[0]
 echo "map_violations = $&violations"
 
-* lit row ends, peaks after each code change and the error at LED turn-on
-meas tran row_end0 find v(ERROR) at=59.950u
-meas tran row_end1 find v(ERROR) at=84.950u
-meas tran kick1 max v(ABSERROR) from=60.500u to=65u
-meas tran turn_on1 find v(ERROR) at=64.950u
-meas tran row_end2 find v(ERROR) at=109.950u
-meas tran kick2 max v(ABSERROR) from=85.500u to=90u
-meas tran turn_on2 find v(ERROR) at=89.950u
-meas tran row_end3 find v(ERROR) at=134.950u
-meas tran kick3 max v(ABSERROR) from=110.500u to=115u
-meas tran turn_on3 find v(ERROR) at=114.950u
-meas tran row_end4 find v(ERROR) at=159.950u
-meas tran kick4 max v(ABSERROR) from=135.500u to=140u
-meas tran turn_on4 find v(ERROR) at=139.950u
-meas tran row_end5 find v(ERROR) at=184.950u
-meas tran kick5 max v(ABSERROR) from=160.500u to=165u
-meas tran turn_on5 find v(ERROR) at=164.950u
-meas tran row_end6 find v(ERROR) at=209.950u
-meas tran kick6 max v(ABSERROR) from=185.500u to=190u
-meas tran turn_on6 find v(ERROR) at=189.950u
-meas tran row_end7 find v(ERROR) at=234.950u
-meas tran kick7 max v(ABSERROR) from=210.500u to=215u
-meas tran turn_on7 find v(ERROR) at=214.950u
-meas tran row_end8 find v(ERROR) at=259.950u
-meas tran kick8 max v(ABSERROR) from=235.500u to=240u
-meas tran turn_on8 find v(ERROR) at=239.950u
-meas tran row_end9 find v(ERROR) at=284.950u
-meas tran kick9 max v(ABSERROR) from=260.500u to=265u
-meas tran turn_on9 find v(ERROR) at=264.950u
-meas tran row_end10 find v(ERROR) at=309.950u
-meas tran kick10 max v(ABSERROR) from=285.500u to=290u
-meas tran turn_on10 find v(ERROR) at=289.950u
-meas tran row_end11 find v(ERROR) at=334.950u
-meas tran kick11 max v(ABSERROR) from=310.500u to=315u
-meas tran turn_on11 find v(ERROR) at=314.950u
-meas tran row_end12 find v(ERROR) at=359.950u
-meas tran kick12 max v(ABSERROR) from=335.500u to=340u
-meas tran turn_on12 find v(ERROR) at=339.950u
-meas tran row_end13 find v(ERROR) at=384.950u
-meas tran kick13 max v(ABSERROR) from=360.500u to=365u
-meas tran turn_on13 find v(ERROR) at=364.950u
-meas tran row_end14 find v(ERROR) at=409.950u
-meas tran kick14 max v(ABSERROR) from=385.500u to=390u
-meas tran turn_on14 find v(ERROR) at=389.950u
-meas tran row_end15 find v(ERROR) at=434.950u
-meas tran kick15 max v(ABSERROR) from=410.500u to=415u
-meas tran turn_on15 find v(ERROR) at=414.950u
-meas tran row_end16 find v(ERROR) at=459.950u
-meas tran kick16 max v(ABSERROR) from=435.500u to=440u
-meas tran turn_on16 find v(ERROR) at=439.950u
-meas tran row_end17 find v(ERROR) at=484.950u
-meas tran kick17 max v(ABSERROR) from=460.500u to=465u
-meas tran turn_on17 find v(ERROR) at=464.950u
-meas tran row_end18 find v(ERROR) at=509.950u
-meas tran kick18 max v(ABSERROR) from=485.500u to=490u
-meas tran turn_on18 find v(ERROR) at=489.950u
-meas tran row_end19 find v(ERROR) at=534.950u
-meas tran kick19 max v(ABSERROR) from=510.500u to=515u
-meas tran turn_on19 find v(ERROR) at=514.950u
-meas tran row_end20 find v(ERROR) at=559.950u
-meas tran kick20 max v(ABSERROR) from=535.500u to=540u
-meas tran turn_on20 find v(ERROR) at=539.950u
-meas tran row_end21 find v(ERROR) at=584.950u
-meas tran kick21 max v(ABSERROR) from=560.500u to=565u
-meas tran turn_on21 find v(ERROR) at=564.950u
-meas tran row_end22 find v(ERROR) at=609.950u
-meas tran kick22 max v(ABSERROR) from=585.500u to=590u
-meas tran turn_on22 find v(ERROR) at=589.950u
-meas tran row_end23 find v(ERROR) at=634.950u
-meas tran kick23 max v(ABSERROR) from=610.500u to=615u
-meas tran turn_on23 find v(ERROR) at=614.950u
-meas tran row_end24 find v(ERROR) at=659.950u
-meas tran kick24 max v(ABSERROR) from=635.500u to=640u
-meas tran turn_on24 find v(ERROR) at=639.950u
-meas tran row_end25 find v(ERROR) at=684.950u
-meas tran kick25 max v(ABSERROR) from=660.500u to=665u
-meas tran turn_on25 find v(ERROR) at=664.950u
-meas tran row_end26 find v(ERROR) at=709.950u
-meas tran kick26 max v(ABSERROR) from=685.500u to=690u
-meas tran turn_on26 find v(ERROR) at=689.950u
-meas tran row_end27 find v(ERROR) at=734.950u
-meas tran kick27 max v(ABSERROR) from=710.500u to=715u
-meas tran turn_on27 find v(ERROR) at=714.950u
-meas tran row_end28 find v(ERROR) at=759.950u
-meas tran kick28 max v(ABSERROR) from=735.500u to=740u
-meas tran turn_on28 find v(ERROR) at=739.950u
-meas tran row_end29 find v(ERROR) at=784.950u
-meas tran kick29 max v(ABSERROR) from=760.500u to=765u
-meas tran turn_on29 find v(ERROR) at=764.950u
-meas tran row_end30 find v(ERROR) at=809.950u
-meas tran kick30 max v(ABSERROR) from=785.500u to=790u
-meas tran turn_on30 find v(ERROR) at=789.950u
-meas tran row_end31 find v(ERROR) at=834.950u
-meas tran kick31 max v(ABSERROR) from=810.500u to=815u
-meas tran turn_on31 find v(ERROR) at=814.950u
-meas tran row_end32 find v(ERROR) at=859.950u
-meas tran kick32 max v(ABSERROR) from=835.500u to=840u
-meas tran turn_on32 find v(ERROR) at=839.950u
-meas tran row_end33 find v(ERROR) at=884.950u
-meas tran kick33 max v(ABSERROR) from=860.500u to=865u
-meas tran turn_on33 find v(ERROR) at=864.950u
-let ends = vector(34)
-let kicks = vector(33)
-let turn_ons = vector(33)
-let ends[0] = abs(row_end0)
-let ends[1] = abs(row_end1)
-let ends[2] = abs(row_end2)
-let ends[3] = abs(row_end3)
-let ends[4] = abs(row_end4)
-let ends[5] = abs(row_end5)
-let ends[6] = abs(row_end6)
-let ends[7] = abs(row_end7)
-let ends[8] = abs(row_end8)
-let ends[9] = abs(row_end9)
-let ends[10] = abs(row_end10)
-let ends[11] = abs(row_end11)
-let ends[12] = abs(row_end12)
-let ends[13] = abs(row_end13)
-let ends[14] = abs(row_end14)
-let ends[15] = abs(row_end15)
-let ends[16] = abs(row_end16)
-let ends[17] = abs(row_end17)
-let ends[18] = abs(row_end18)
-let ends[19] = abs(row_end19)
-let ends[20] = abs(row_end20)
-let ends[21] = abs(row_end21)
-let ends[22] = abs(row_end22)
-let ends[23] = abs(row_end23)
-let ends[24] = abs(row_end24)
-let ends[25] = abs(row_end25)
-let ends[26] = abs(row_end26)
-let ends[27] = abs(row_end27)
-let ends[28] = abs(row_end28)
-let ends[29] = abs(row_end29)
-let ends[30] = abs(row_end30)
-let ends[31] = abs(row_end31)
-let ends[32] = abs(row_end32)
-let ends[33] = abs(row_end33)
-let kicks[0] = kick1
-let kicks[1] = kick2
-let kicks[2] = kick3
-let kicks[3] = kick4
-let kicks[4] = kick5
-let kicks[5] = kick6
-let kicks[6] = kick7
-let kicks[7] = kick8
-let kicks[8] = kick9
-let kicks[9] = kick10
-let kicks[10] = kick11
-let kicks[11] = kick12
-let kicks[12] = kick13
-let kicks[13] = kick14
-let kicks[14] = kick15
-let kicks[15] = kick16
-let kicks[16] = kick17
-let kicks[17] = kick18
-let kicks[18] = kick19
-let kicks[19] = kick20
-let kicks[20] = kick21
-let kicks[21] = kick22
-let kicks[22] = kick23
-let kicks[23] = kick24
-let kicks[24] = kick25
-let kicks[25] = kick26
-let kicks[26] = kick27
-let kicks[27] = kick28
-let kicks[28] = kick29
-let kicks[29] = kick30
-let kicks[30] = kick31
-let kicks[31] = kick32
-let kicks[32] = kick33
-let turn_ons[0] = abs(turn_on1)
-let turn_ons[1] = abs(turn_on2)
-let turn_ons[2] = abs(turn_on3)
-let turn_ons[3] = abs(turn_on4)
-let turn_ons[4] = abs(turn_on5)
-let turn_ons[5] = abs(turn_on6)
-let turn_ons[6] = abs(turn_on7)
-let turn_ons[7] = abs(turn_on8)
-let turn_ons[8] = abs(turn_on9)
-let turn_ons[9] = abs(turn_on10)
-let turn_ons[10] = abs(turn_on11)
-let turn_ons[11] = abs(turn_on12)
-let turn_ons[12] = abs(turn_on13)
-let turn_ons[13] = abs(turn_on14)
-let turn_ons[14] = abs(turn_on15)
-let turn_ons[15] = abs(turn_on16)
-let turn_ons[16] = abs(turn_on17)
-let turn_ons[17] = abs(turn_on18)
-let turn_ons[18] = abs(turn_on19)
-let turn_ons[19] = abs(turn_on20)
-let turn_ons[20] = abs(turn_on21)
-let turn_ons[21] = abs(turn_on22)
-let turn_ons[22] = abs(turn_on23)
-let turn_ons[23] = abs(turn_on24)
-let turn_ons[24] = abs(turn_on25)
-let turn_ons[25] = abs(turn_on26)
-let turn_ons[26] = abs(turn_on27)
-let turn_ons[27] = abs(turn_on28)
-let turn_ons[28] = abs(turn_on29)
-let turn_ons[29] = abs(turn_on30)
-let turn_ons[30] = abs(turn_on31)
-let turn_ons[31] = abs(turn_on32)
-let turn_ons[32] = abs(turn_on33)
-let error = vecmax(ends)*1000
-let kick = vecmax(kicks)*1000
-let turn_on = vecmax(turn_ons)*1000
-echo "error_mv = $&error"
-echo "kick_mv = $&kick"
-echo "turn_on_mv = $&turn_on"
+* Row K ends at end0 + K t_row. Slot 17 holds code 0, so it has no code
+* step, and slots 1 to 4 and 17 light no LED. The last row end is the
+* latest time read, so a short run fails there instead of reading zero in
+* a window.
+let error = v(OUT) - v(VREF)
+let magnitude = abs(error)
+let worst_end = 0
+let worst_change = 0
+let worst_turn_on = 0
+
+* lit row ends
+let k = 0
+while k < 34
+  let when = end0 + k*t_row - 50n
+  unlet value
+  meas tran value find magnitude at=$&when
+  if value > worst_end
+    let worst_end = value
+  end
+  let k = k + 1
+end
+
+* code step until the turn-on, and the error at the turn-on
+let k = 1
+while k < 34
+  let stop = end0 + (k - 1)*t_row
+  let from = stop + t_set
+  let to = stop + t_blank
+  if k <> 17
+    unlet value
+    meas tran value max magnitude from=$&from to=$&to
+    if value > worst_change
+      let worst_change = value
+    end
+    if k > 4
+      let when = to - 50n
+      unlet value
+      meas tran value find magnitude at=$&when
+      if value > worst_turn_on
+        let worst_turn_on = value
+      end
+    end
+  end
+  let k = k + 1
+end
+
+let error_mv = worst_end*1000
+let code_change_mv = worst_change*1000
+let turn_on_mv = worst_turn_on*1000
+echo "error_mv = $&error_mv"
+echo "code_change_mv = $&code_change_mv"
+echo "turn_on_mv = $&turn_on_mv"
 .endc
 .end
