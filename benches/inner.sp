@@ -42,15 +42,17 @@ iprobe 0 FR dc 0 ac 0
 cload OUT 0 {cload}
 iload OUT 0 {iload}
 
-.option method=gear reltol=1e-4
+* keepopinfo saves the operating point that each ac analysis finds, so no
+* separate op is needed
+.option method=gear reltol=1e-4 keepopinfo
 .control
 set num_threads=1
 
-* settle by a transient from zero; Newton alone finds false states here
+* Settle by a 100 us transient from zero. Newton from zero does not converge
+* here, gmin stepping is slower or does not end, and a shorter transient can
+* stop while the start-up still holds OUT at VDD. Every ac analysis reruns
+* it, so there are two.
 optran 0 0 0 100n 100u 0
-op
-let twin_mv = (v(OUT) - v(OUTT))*1000
-echo "twin_error_mv = $&twin_mv"
 
 * two-injection return ratio (voltage, then current injection)
 alter vprobe ac = 1
@@ -63,5 +65,13 @@ let driven = -i(vprobe)
 let return_i = -driven/(driven + 1)
 let loop_gain = (ac1.return_v*return_i - 1)/(2 + ac1.return_v + return_i)
 wrdata loop.txt loop_gain
+
+* check the operating point of each sweep against the twin
+setplot op1
+let twin_mv = (v(OUT) - v(OUTT))*1000
+echo "twin_error_mv = $&twin_mv"
+setplot op2
+let twin_mv = (v(OUT) - v(OUTT))*1000
+echo "twin_error_current_mv = $&twin_mv"
 .endc
 .end

@@ -26,8 +26,14 @@ iload OUT 0 pwl(0 0 60.0u 0.0m 60.1u 0.5m 80.0u 0.5m 80.1u 1.0m 100.0u 1.0m 100.
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(OUT)
-tran 10n 260u uic
+save v(OUT) v(VREF)
+
+* The print step also caps the timestep. The load edges are breakpoints, so
+* 100 ns steps resolve them, and the plateaus need no finer grid.
+tran 100n 260u uic
+
+* check the unloaded operating point
+meas tran reference find v(VREF) at=59.9u
 
 * read each plateau and take the largest change
 meas tran level0 find v(OUT) at=59.9u
@@ -53,6 +59,8 @@ let levels[7] = level7
 let levels[8] = level8
 let levels[9] = level9
 let levels[10] = level10
+let error_mv = (level0 - reference)*1000
+echo "dc_error_mv = $&error_mv"
 let change = (vecmax(levels) - vecmin(levels))*1000
 echo "loadreg_mv = $&change"
 .endc

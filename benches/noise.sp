@@ -27,9 +27,14 @@ xdut VDD 0 VREF OUT OUT IBIAS
 cload OUT 0 20p
 iload OUT 0 0.1m
 
-.option method=gear reltol=1e-4
+* keepopinfo saves the operating point that the noise analysis finds
+.option method=gear reltol=1e-4 keepopinfo
 .control
 set num_threads=1
+
+* Settle by a 100 us transient from zero. Newton from zero does not converge
+* here, gmin stepping is slower or does not end, and a shorter transient can
+* stop while the start-up still holds OUT at VDD.
 optran 0 0 0 100n 100u 0
 
 * this is an estimate from .noise, integrated over 10 Hz to 1 MHz
@@ -37,5 +42,10 @@ noise v(OUT) vreference dec 50 10 1meg
 setplot noise2
 let total_uv = onoise_total*1e6
 echo "vn_uvrms = $&total_uv"
+
+* check the operating point that the analysis used
+setplot op1
+let error_mv = (v(OUT) - v(VREF))*1000
+echo "dc_error_mv = $&error_mv"
 .endc
 .end

@@ -28,17 +28,24 @@ xdut VDD 0 VREF FB OUT IBIAS
 cload OUT 0 {cload}
 iload OUT 0 {iload}
 
-.option method=gear reltol=1e-4
+* keepopinfo saves the operating point that the ac analysis finds, so the
+* transient operating point runs once
+.option method=gear reltol=1e-4 keepopinfo
 .control
 set num_threads=1
 
-* settle by a transient from zero; Newton alone finds false states here
+* Settle by a 100 us transient from zero. Newton from zero does not converge
+* here, gmin stepping is slower or does not end, and a shorter transient can
+* stop while the start-up still holds OUT at VDD.
 optran 0 0 0 100n 100u 0
-op
+ac dec 30 1k 300meg
+
+* check the operating point that the sweep used
+setplot op1
 let error_mv = (v(OUT) - v(VREF))*1000
 echo "dc_error_mv = $&error_mv"
 
-ac dec 30 1k 300meg
+setplot ac1
 let loop_gain = -v(OUT)/v(FB)
 wrdata loop.txt loop_gain
 .endc

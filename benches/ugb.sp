@@ -38,11 +38,24 @@ xdut32 VDD 0 VREF FB32 OUT32 IBIAS32
 cload32 OUT32 0 20p
 iload32 OUT32 0 1m
 
-.option method=gear reltol=1e-4
+* keepopinfo saves the operating point that the ac analysis finds
+.option method=gear reltol=1e-4 keepopinfo
 .control
 set num_threads=1
+
+* Settle by a 100 us transient from zero. Newton from zero does not converge
+* here, gmin stepping is slower or does not end, and a shorter transient can
+* stop while the start-up still holds OUT at VDD.
 optran 0 0 0 100n 100u 0
 ac dec 30 1k 300meg
+
+* check the operating point that the sweep used
+setplot op1
+let error0_mv = (v(OUT0) - v(VREF))*1000
+let error32_mv = (v(OUT32) - v(VREF))*1000
+echo "dc_error0_mv = $&error0_mv"
+echo "dc_error32_mv = $&error32_mv"
+setplot ac1
 
 * first 0 dB crossing of each loop gain
 let gain0 = mag(-v(OUT0)/v(FB0))
