@@ -141,6 +141,44 @@ C {lab_pin.sym} 1220 930 0 1 {name=l89 lab=VSS}
 C {lab_pin.sym} 1220 900 0 1 {name=l90 lab=VSS}
 T {5 uA limit, so GN can rise and
 the output NMOS sink the released load} 1260 880 0 0 0.2 0.2 {}
+T {power-on hold} 300 1020 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1300 0 0 {name=MBN l=6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1270 0 1 {name=l201 lab=BD}
+C {lab_pin.sym} 280 1300 0 0 {name=l202 lab=IBIAS}
+C {lab_pin.sym} 320 1330 0 1 {name=l203 lab=VSS}
+C {lab_pin.sym} 320 1300 0 1 {name=l204 lab=VSS}
+T {0.25 uA from IBIAS} 360 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 1100 0 0 {name=MBD l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 1130 0 1 {name=l205 lab=BD}
+C {lab_pin.sym} 280 1100 0 0 {name=l206 lab=BD}
+C {lab_pin.sym} 320 1070 0 1 {name=l207 lab=VDD}
+C {lab_pin.sym} 320 1100 0 1 {name=l208 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1100 0 0 {name=MBM l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1130 0 1 {name=l209 lab=BOK}
+C {lab_pin.sym} 580 1100 0 0 {name=l210 lab=BD}
+C {lab_pin.sym} 620 1070 0 1 {name=l211 lab=VDD}
+C {lab_pin.sym} 620 1100 0 1 {name=l212 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 900 1300 0 0 {name=CBOK model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+C {lab_pin.sym} 900 1270 0 1 {name=l217 lab=BOK}
+C {lab_pin.sym} 900 1330 0 1 {name=l218 lab=VSS}
+T {1.9 pF, charged at 0.25 uA: BOK takes about
+20 us to rise once VDD and IBIAS are both up} 960 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1100 0 0 {name=MKP l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1130 0 1 {name=l219 lab=GP}
+C {lab_pin.sym} 1180 1100 0 0 {name=l220 lab=BOK}
+C {lab_pin.sym} 1220 1070 0 1 {name=l221 lab=VDD}
+C {lab_pin.sym} 1220 1100 0 1 {name=l222 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1100 0 0 {name=MKN l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 1130 0 1 {name=l223 lab=GN}
+C {lab_pin.sym} 1480 1100 0 0 {name=l224 lab=BOK}
+C {lab_pin.sym} 1520 1070 0 1 {name=l225 lab=VDD}
+C {lab_pin.sym} 1520 1100 0 1 {name=l226 lab=VDD}
+T {While BOK is low, MKP holds the output PMOS off
+and MKN turns the output NMOS on, so the rail stays
+dark through the VDD ramp and until IBIAS is up.
+Without it GP lags a fast VDD ramp, because the GP
+dampers' gates are kicked up through CDP, and the
+rail runs to VDD for about 20 us.} 1260 1160 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -200 -380 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -200 -360 0 0 {name=p3 lab=N1}
