@@ -11,67 +11,84 @@
 .param load_leds={led_count(cload)}
 .param load_code={led_code(load_leds)}
 .param scan_code={code < 0 ? load_code : code}
-
-xsupplies VDD VREF IBIAS supplies vref={vref}
-ibias2 0 IBIAS2 10u
-rbias2 IBIAS2 0 10meg
 vcode CODE 0 {scan_code}
-xscan VDD CODE
-+ SCAN0 SCAN1 SCAN2 SCAN3 SCAN4 SCAN5 SCAN6 SCAN7 SCAN8 SCAN9 SCAN10 SCAN11 SCAN12 SCAN13 SCAN14
-+ SCAN15 SCAN16 SCAN17 SCAN18 SCAN19 SCAN20 SCAN21 SCAN22 SCAN23 SCAN24 SCAN25 SCAN26 SCAN27 SCAN28
-+ SCAN29 SCAN30 SCAN31 scan_driver
 
-* Twin in closed loop. Its output holds FB of the measured copy at the right
-* DC level with no AC, which opens the outer loop there. A huge L and C would
-* do the same but keep the transient operating point from settling.
-xtwin VDD 0 VREF OUTT OUTT IBIAS2
-+ SCAN0 SCAN1 SCAN2 SCAN3 SCAN4 SCAN5 SCAN6 SCAN7 SCAN8 SCAN9 SCAN10 SCAN11 SCAN12 SCAN13 SCAN14
-+ SCAN15 SCAN16 SCAN17 SCAN18 SCAN19 SCAN20 SCAN21 SCAN22 SCAN23 SCAN24 SCAN25 SCAN26 SCAN27 SCAN28
-+ SCAN29 SCAN30 SCAN31 arkdamp
+* Twin in closed loop. Its output holds FB of the measured copies at the
+* right DC level with no AC, which opens the outer loop there. A huge L and C
+* would do the same but keep the transient operating point from settling.
+xsuppliest VDDT VREFT IBIAST supplies vref={vref}
+xscant VDDT CODE
++ T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14
++ T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29
++ T30 T31
++ scan_driver
+xtwin VDDT 0 VREFT OUTT OUTT IBIAST
++ T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14
++ T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29
++ T30 T31
++ arkdamp
 cloadt OUTT 0 {cload}
 iloadt OUTT 0 {iload}
-efeedback FB 0 OUTT 0 1
 
-* measured copy, Miller current broken where it enters the input stage
-xdut VDD 0 VREF FB OUT IBIAS
-+ SCAN0 SCAN1 SCAN2 SCAN3 SCAN4 SCAN5 SCAN6 SCAN7 SCAN8 SCAN9 SCAN10 SCAN11 SCAN12 SCAN13 SCAN14
-+ SCAN15 SCAN16 SCAN17 SCAN18 SCAN19 SCAN20 SCAN21 SCAN22 SCAN23 SCAN24 SCAN25 SCAN26 SCAN27 SCAN28
-+ SCAN29 SCAN30 SCAN31 MIL FR arkdamp_core
-vprobe FR MIL dc 0 ac 0
-iprobe 0 FR dc 0 ac 0
-cload OUT 0 {cload}
-iload OUT 0 {iload}
+* Two measured copies, each with the Miller current broken where it enters
+* the input stage: copy V takes the voltage injection and copy I the current
+* injection, so one ac sweep and one operating point serve both. Each copy
+* has its own supplies, since a shared VDD or VREF would couple the copies.
+xsuppliesv VDDV VREFV IBIASV supplies vref={vref}
+xscanv VDDV CODE
++ V0 V1 V2 V3 V4 V5 V6 V7 V8 V9 V10 V11 V12 V13 V14
++ V15 V16 V17 V18 V19 V20 V21 V22 V23 V24 V25 V26 V27 V28 V29
++ V30 V31
++ scan_driver
+efeedbackv FBV 0 OUTT 0 1
+xdutv VDDV 0 VREFV FBV OUTV IBIASV
++ V0 V1 V2 V3 V4 V5 V6 V7 V8 V9 V10 V11 V12 V13 V14
++ V15 V16 V17 V18 V19 V20 V21 V22 V23 V24 V25 V26 V27 V28 V29
++ V30 V31
++ MILV FRV arkdamp_core
+vprobev FRV MILV dc 0 ac 1
+cloadv OUTV 0 {cload}
+iloadv OUTV 0 {iload}
 
-* keepopinfo saves the operating point that each ac analysis finds, so no
-* separate op is needed
+xsuppliesi VDDI VREFI IBIASI supplies vref={vref}
+xscani VDDI CODE
++ I0 I1 I2 I3 I4 I5 I6 I7 I8 I9 I10 I11 I12 I13 I14
++ I15 I16 I17 I18 I19 I20 I21 I22 I23 I24 I25 I26 I27 I28 I29
++ I30 I31
++ scan_driver
+efeedbacki FBI 0 OUTT 0 1
+xduti VDDI 0 VREFI FBI OUTI IBIASI
++ I0 I1 I2 I3 I4 I5 I6 I7 I8 I9 I10 I11 I12 I13 I14
++ I15 I16 I17 I18 I19 I20 I21 I22 I23 I24 I25 I26 I27 I28 I29
++ I30 I31
++ MILI FRI arkdamp_core
+vprobei FRI MILI dc 0 ac 0
+iprobei 0 FRI dc 0 ac 1
+cloadi OUTI 0 {cload}
+iloadi OUTI 0 {iload}
+
+* keepopinfo saves the operating point that the ac analysis finds
 .option method=gear reltol=1e-4 keepopinfo
 .control
 set num_threads=1
 
-* Settle by a 100 us transient from zero. Newton from zero does not converge
-* here, gmin stepping is slower or does not end, and a shorter transient can
-* stop while the start-up still holds OUT at VDD. Every ac analysis reruns
-* it, so there are two.
+* Settle by a 100 us transient from zero, since Newton from zero does not
+* converge here. The ac sweep reruns it, so there is one.
 optran 0 0 0 100n 100u 0
+ac dec 30 1k 300meg
 
 * two-injection return ratio (voltage, then current injection)
-alter vprobe ac = 1
-ac dec 30 1k 300meg
-let return_v = -v(MIL)/v(FR)
-alter vprobe ac = 0
-alter iprobe ac = 1
-ac dec 30 1k 300meg
-let driven = -i(vprobe)
+let return_v = -v(MILV)/v(FRV)
+let driven = -i(vprobei)
 let return_i = -driven/(driven + 1)
-let loop_gain = (ac1.return_v*return_i - 1)/(2 + ac1.return_v + return_i)
+let loop_gain = (return_v*return_i - 1)/(2 + return_v + return_i)
 wrdata loop.txt loop_gain
 
-* check the operating point of each sweep against the twin
+* check the operating point of the sweep against the twin
 setplot op1
-let twin_mv = (v(OUT) - v(OUTT))*1000
+let twin_mv = (v(OUTV) - v(OUTT))*1000
 echo "twin_error_mv = $&twin_mv"
-setplot op2
-let twin_mv = (v(OUT) - v(OUTT))*1000
+let twin_mv = (v(OUTI) - v(OUTT))*1000
 echo "twin_error_current_mv = $&twin_mv"
 .endc
 .end
