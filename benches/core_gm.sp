@@ -13,12 +13,12 @@ xmvcp VCP VCP VDD VDD sg13_hv_pmos w=2u l=8u ng=1 m=1
 ivcn VDD VCN 2.5u
 xmvcn VCN VCN 0 0 sg13_hv_nmos w=1u l=8u ng=1 m=1
 
-* differential drive through 1 kOhm each, N1 held at the second stage's input level
+* differential drive through 1 kOhm each, N1 held near its level in the buffer
 vplus PLUS 0 dc {vref} ac 0.5
 rplus PLUS VREF 1k
 vminus MINUS 0 dc {vref} ac 0.5 180
 rminus MINUS FB 1k
-vn1 N1 0 1.2
+vn1 N1 0 2.1
 xdut VDD 0 VREF FB N1 FL FR IBIAS VBP VCN VCP input_stage
 
 .control
