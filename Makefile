@@ -27,7 +27,7 @@ $(VENV)/.installed: requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	touch $@
 
-BENCHES := pm inner ugb offset loadreg step iq noise scan frame stress
+BENCHES := pm inner ugb offset loadreg step iq noise scan frame stress startup
 
 # run every bench of the whole buffer at the typical corner and print the table
 sim: netlist
@@ -58,3 +58,7 @@ layout:
 
 layout-png: layout
 	klayout -zz -r layout/png.py
+
+# run the shortest bench of each block once at the corner crossings and record it
+crossings: netlist layout
+	signoff/crossings/record.sh

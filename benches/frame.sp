@@ -9,7 +9,8 @@
 
 * Every code once, rising. Each row lights the most LEDs whose mapped code
 * does not exceed it, so codes 1 to 4 light none. Rows 0 to 16 run at 1.5 V,
-* a dark row at code 0 ramps VREF to 2.7 V in 10 us, and the rest run at 2.7 V.
+* a slot at code 0 with every row switch open ramps VREF to 2.7 V in 10 us,
+* and the rest run at 2.7 V.
 .param leds0=0 code0=0
 .param leds1=0 code1=1
 .param leds2=0 code2=2
@@ -50,8 +51,7 @@
 vmapcheck MAPCHECK 0 {map_violations}
 rmapcheck MAPCHECK 0 1meg
 
-* Row timing as in the six-row bench. Slots 32 and 33 select rows 0 and 1
-* again, since the panel has 32 rows.
+* row timing as in the six-row bench
 .param t_lit=20u t_row={t_lit+t_blank}
 .param end0=60u end1={end0+t_row} end2={end1+t_row} end3={end2+t_row} end4={end3+t_row} end5={end4+t_row}
 + end6={end5+t_row} end7={end6+t_row} end8={end7+t_row} end9={end8+t_row} end10={end9+t_row} end11={end10+t_row}
@@ -114,26 +114,71 @@ xdut VDD 0 VREF OUT OUT IBIAS
 + SCAN29 SCAN30 SCAN31 arkdamp
 crail OUT 0 20p
 
-* Panel with dark rows floating, the harsher condition in the six-row bench
-* at turn-on and during code changes. Held dark rows give a larger row-end
-* error there, but a held frame stalls ngspice at the code step of slot 26
-* (688 us). The 48 columns form six groups of 17, 16, 8, 4, 2 and 1, and
-* each row lights the groups that add up to its count. A group's columns
-* have the same parts, drives and starting state, so their voltages stay
-* equal and each group is exactly one node with its parts scaled by its size.
-.param held=0
+* Panel with dark rows held at VSS, the harsher condition for the row-end
+* error in the six-row bench. A held dark line sits at VSS whatever
+* its history, so only the lit row and the one just released need lines of
+* their own. Three lines take the slots in turn (slot k on line k mod 3)
+* and one line stands for the other 29 rows, which is exact because every
+* held line that is not selected carries the same voltages. A line is
+* selected again 50 us after its release, long after its hold device has
+* pulled it to VSS. The 48 columns form six groups of 17, 16, 8, 4, 2 and
+* 1, and each row lights the groups that add up to its count. A group's
+* columns have the same parts, drives and starting state, so their voltages
+* stay equal and each group is exactly one node with its parts scaled by
+* its size.
 .func rest(n) {n >= 17 ? n - 17 : n}
 .func lit(n, size) {size == 17 ? (n >= 17 ? 1 : 0) : floor(rest(n)/size) - 2*floor(rest(n)/(2*size))}
 
-.subckt frame_row RAIL VDD C17 C16 C8 C4 C2 C1 close=1 open=2 close2=3 open2=4
-xrow RAIL LINE VDD 0 matrix_row held={held} close={close} open={open} close2={close2} open2={open2}
-d17 LINE C17 microled area=17
-d16 LINE C16 microled area=16
-d8 LINE C8 microled area=8
-d4 LINE C4 microled area=4
-d2 LINE C2 microled area=2
-d1 LINE C1 microled area=1
+.subckt frame_line RAIL VDD SELECT HOLD C17 C16 C8 C4 C2 C1 rows=1
+xline RAIL LINE VDD 0 SELECT HOLD matrix_line rows={rows} held=1
+d17 LINE C17 microled area={17*rows}
+d16 LINE C16 microled area={16*rows}
+d8 LINE C8 microled area={8*rows}
+d4 LINE C4 microled area={4*rows}
+d2 LINE C2 microled area={2*rows}
+d1 LINE C1 microled area={rows}
 .ends
+
+* column groups, their sinks driven by the slots below
+xcolumn17 COLUMN17 0 0 matrix_column columns=17
+xcolumn16 COLUMN16 0 0 matrix_column columns=16
+xcolumn8 COLUMN8 0 0 matrix_column columns=8
+xcolumn4 COLUMN4 0 0 matrix_column columns=4
+xcolumn2 COLUMN2 0 0 matrix_column columns=2
+xcolumn1 COLUMN1 0 0 matrix_column columns=1
+
+* Select and hold windows, eleven times on each line, once every three
+* slots. A slot selects its line from t_close after the previous row ends
+* until t_open after its own row ends, and the hold device lets go t_guard
+* on either side. Slot 0 is longer and is added in series on the first line.
+.param t_cycle={3*t_row} t_window={t_row-t_close+t_open}
+.param w_select={t_window-t_gate_edge} w_hold={t_window+t_gate_edge+2*t_guard}
+vfirstselect FIRSTSELECT 0 pwl(0 0 0.1u 0 {0.1u+t_gate_edge} 1 {end0+t_open} 1 {end0+t_open+t_gate_edge} 0)
+vfirsthold FIRSTHOLD 0 pwl(0 1 {0.1u-t_guard-t_gate_edge} 1 {0.1u-t_guard} 0
++ {end0+t_open+t_gate_edge+t_guard} 0 {end0+t_open+2*t_gate_edge+t_guard} 1)
+vselecta SELECTA FIRSTSELECT pulse(0 1 {end2+t_close} {t_gate_edge} {t_gate_edge} {w_select} {t_cycle} 11)
+vholda HOLDA FIRSTHOLD pulse(0 -1 {end2+t_close-t_guard-t_gate_edge} {t_gate_edge} {t_gate_edge} {w_hold} {t_cycle} 11)
+vselectb SELECTB 0 pulse(0 1 {end0+t_close} {t_gate_edge} {t_gate_edge} {w_select} {t_cycle} 11)
+vholdb HOLDB 0 pulse(1 0 {end0+t_close-t_guard-t_gate_edge} {t_gate_edge} {t_gate_edge} {w_hold} {t_cycle} 11)
+vselectc SELECTPULSEC 0 pulse(0 1 {end1+t_close} {t_gate_edge} {t_gate_edge} {w_select} {t_cycle} 11)
+vholdc HOLDPULSEC 0 pulse(1 0 {end1+t_close-t_guard-t_gate_edge} {t_gate_edge} {t_gate_edge} {w_hold} {t_cycle} 11)
+
+* Slot 17 changes VREF, so its line stays open and held. With a row
+* selected, the rising rail would charge every column's held dark LEDs
+* through the selected row's LEDs, which light them and load the rail with
+* several nF at code 0.
+.param skip_from={end16+t_close-t_guard-2*t_gate_edge-0.1u}
+.param skip_to={end17+t_open+2*t_gate_edge+t_guard+0.1u}
+vskipc SKIPC 0 pwl(0 0 {skip_from} 0 {skip_from+t_gate_edge} 1 {skip_to} 1 {skip_to+t_gate_edge} 0)
+bselectc SELECTC 0 v = v(SELECTPULSEC)*(1 - v(SKIPC))
+bholdc HOLDC 0 v = 1 - (1 - v(HOLDPULSEC))*(1 - v(SKIPC))
+vdarkhold DARKHOLD 0 1
+
+* row lines
+xlinea OUT VDD SELECTA HOLDA COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_line
+xlineb OUT VDD SELECTB HOLDB COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_line
+xlinec OUT VDD SELECTC HOLDC COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_line
+xdark OUT VDD 0 DARKHOLD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_line rows=29
 
 * sinks of one lit row
 .subckt frame_slot C17 C16 C8 C4 C2 C1 leds=0 start=1 stop=2
@@ -145,50 +190,6 @@ xsink4 C4 0 ENABLE matrix_sink columns={4*lit(leds, 4)}
 xsink2 C2 0 ENABLE matrix_sink columns={2*lit(leds, 2)}
 xsink1 C1 0 ENABLE matrix_sink columns={lit(leds, 1)}
 .ends
-
-* column groups, their sinks driven by the slots below
-xcolumn17 COLUMN17 0 0 matrix_column columns=17
-xcolumn16 COLUMN16 0 0 matrix_column columns=16
-xcolumn8 COLUMN8 0 0 matrix_column columns=8
-xcolumn4 COLUMN4 0 0 matrix_column columns=4
-xcolumn2 COLUMN2 0 0 matrix_column columns=2
-xcolumn1 COLUMN1 0 0 matrix_column columns=1
-
-* rows, the first selected just after power-up
-xrow0 OUT VDD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_row close=0.1u open={end0+t_open}
-+ close2={end31+t_close} open2={end32+t_open}
-xrow1 OUT VDD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_row close={end0+t_close} open={end1+t_open}
-+ close2={end32+t_close} open2={end33+t_open}
-xrow2 OUT VDD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_row close={end1+t_close} open={end2+t_open}
-xrow3 OUT VDD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_row close={end2+t_close} open={end3+t_open}
-xrow4 OUT VDD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_row close={end3+t_close} open={end4+t_open}
-xrow5 OUT VDD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_row close={end4+t_close} open={end5+t_open}
-xrow6 OUT VDD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_row close={end5+t_close} open={end6+t_open}
-xrow7 OUT VDD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_row close={end6+t_close} open={end7+t_open}
-xrow8 OUT VDD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_row close={end7+t_close} open={end8+t_open}
-xrow9 OUT VDD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_row close={end8+t_close} open={end9+t_open}
-xrow10 OUT VDD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_row close={end9+t_close} open={end10+t_open}
-xrow11 OUT VDD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_row close={end10+t_close} open={end11+t_open}
-xrow12 OUT VDD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_row close={end11+t_close} open={end12+t_open}
-xrow13 OUT VDD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_row close={end12+t_close} open={end13+t_open}
-xrow14 OUT VDD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_row close={end13+t_close} open={end14+t_open}
-xrow15 OUT VDD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_row close={end14+t_close} open={end15+t_open}
-xrow16 OUT VDD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_row close={end15+t_close} open={end16+t_open}
-xrow17 OUT VDD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_row close={end16+t_close} open={end17+t_open}
-xrow18 OUT VDD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_row close={end17+t_close} open={end18+t_open}
-xrow19 OUT VDD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_row close={end18+t_close} open={end19+t_open}
-xrow20 OUT VDD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_row close={end19+t_close} open={end20+t_open}
-xrow21 OUT VDD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_row close={end20+t_close} open={end21+t_open}
-xrow22 OUT VDD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_row close={end21+t_close} open={end22+t_open}
-xrow23 OUT VDD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_row close={end22+t_close} open={end23+t_open}
-xrow24 OUT VDD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_row close={end23+t_close} open={end24+t_open}
-xrow25 OUT VDD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_row close={end24+t_close} open={end25+t_open}
-xrow26 OUT VDD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_row close={end25+t_close} open={end26+t_open}
-xrow27 OUT VDD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_row close={end26+t_close} open={end27+t_open}
-xrow28 OUT VDD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_row close={end27+t_close} open={end28+t_open}
-xrow29 OUT VDD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_row close={end28+t_close} open={end29+t_open}
-xrow30 OUT VDD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_row close={end29+t_close} open={end30+t_open}
-xrow31 OUT VDD COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_row close={end30+t_close} open={end31+t_open}
 
 * lit rows
 xslot1 COLUMN17 COLUMN16 COLUMN8 COLUMN4 COLUMN2 COLUMN1 frame_slot leds={leds1} start={end0+t_blank} stop={end1}

@@ -30,14 +30,18 @@ iload OUT 0 {iload}
 
 * keepopinfo saves the operating point that the ac analysis finds, so the
 * transient operating point runs once
-.option method=gear reltol=1e-4 keepopinfo
+.option method=gear reltol=1e-4 trtol=30 keepopinfo
 .control
 set num_threads=1
 
-* Settle by a 100 us transient from zero. Newton from zero does not converge
-* here, gmin stepping is slower or does not end, and a shorter transient can
-* stop while the start-up still holds OUT at VDD.
-optran 0 0 0 100n 100u 0
+* Settle by a 60 us transient from zero, since Newton from zero does not
+* converge here. The power-on hold lets go about 20 us in, and by 60 us the
+* rail is within 0.4 mV of VREF at every load point (pm prints it as
+* dc_error_mv). trtol=30 lets the transient take longer steps, which
+* saves about a fifth of each run and moves no figure, since only the state
+* it ends in is used. At reltol 1e-3 the transient fails with too small a
+* timestep at tt with VREF 1.5 V.
+optran 0 0 0 100n 60u 0
 ac dec 30 1k 300meg
 
 * check the operating point that the sweep used

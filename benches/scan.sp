@@ -17,12 +17,15 @@
 .param leds5=0 code5={led_code(leds5)}
 
 * Each row is lit for 20 us after its blanking time. endK is the moment
-* row K's sinks stop. The first row is longer because it starts at power-up.
+* row K's sinks stop. The first row is longer because it starts at power-up,
+* and it carries two quiet code steps, the largest that the map allows, on a
+* settled rail with no LED lit: up to full scale at t_up and back at t_down.
 .param t_lit=20u t_row={t_lit+t_blank}
-.param end0=60u end1={end0+t_row} end2={end1+t_row} end3={end2+t_row}
+.param end0=100u end1={end0+t_row} end2={end1+t_row} end3={end2+t_row}
 + end4={end3+t_row} end5={end4+t_row}
+.param t_up=65u t_down=82u code_full={led_code(48)}
 .csparam end0={end0} t_row={t_row} t_lit={t_lit} t_low={t_low} t_close={t_close}
-.csparam t_set={t_set} t_blank={t_blank}
+.csparam t_set={t_set} t_blank={t_blank} t_up={t_up} t_down={t_down}
 
 * The driven buffer runs twice, first with dark rows held (held=1), then
 * with dark rows floating. undriven=1 runs the buffer with SCAN left open
@@ -33,6 +36,7 @@
 * The code falls to 0 t_low after a row's sinks stop and rises to the next
 * row's code at t_set. A code that stays put makes no edge.
 vcode CODE 0 pwl(0 {code0}
++ {t_up} {code0} {t_up+t_code_edge} {code_full} {t_down} {code_full} {t_down+t_code_edge} {code0}
 + {end0+t_low} {code0} {end0+t_low+t_code_edge} 0 {end0+t_set} 0 {end0+t_set+t_code_edge} {code1}
 + {end1+t_low} {code1} {end1+t_low+t_code_edge} 0 {end1+t_set} 0 {end1+t_set+t_code_edge} {code2}
 + {end2+t_low} {code2} {end2+t_low+t_code_edge} 0 {end2+t_set} 0 {end2+t_set+t_code_edge} {code3}
@@ -127,21 +131,24 @@ set num_threads=1
 
 * Row K ends at end0 + K t_row and row K+1 starts t_blank later. Each
 * figure is read in a window where its own event is the only one: the
-* code step at t_set until the turn-on, the turn-on until the row ends,
+* quiet code steps of row 0 until it ends, the turn-on until the row ends,
 * the row switch closing until t_set, and the turn-off of the full row
-* (row 2) until the code falls. The last row end is the latest time read,
-* so a short run fails there instead of reading zero in a window.
+* (row 2) until the code falls. The code step at t_set until the turn-on
+* is printed too, but that window still holds the tail of the previous
+* row's turn-off. The last row end is the latest time read, so a short
+* run fails there instead of reading zero in a window.
+let t_stop = end0 + 5*t_row + 1u
 if undriven = 0
   set condition = 1
   foreach side held floating
     alterparam held=$condition
     reset
     save v(OUT) v(VREF)
-    tran 100n 190u uic
+    tran 100n $&t_stop uic
     let error = v(OUT) - v(VREF)
     let magnitude = abs(error)
     let worst_end = 0
-    let worst_change = 0
+    let worst_window = 0
     let worst_turn_on = 0
     let worst_dip = 0
     let worst_select = 0
@@ -158,6 +165,13 @@ if undriven = 0
       let k = k + 1
     end
 
+    * quiet code steps, and the rail just before them
+    let when = t_up - 50n
+    unlet settled
+    meas tran settled find magnitude at=$&when
+    unlet change
+    meas tran change max magnitude from=$&t_up to=$&end0
+
     * code step, turn-on error and turn-on dip of each lit row
     let k = 1
     while k < 5
@@ -166,8 +180,8 @@ if undriven = 0
       let to = stop + t_blank
       unlet value
       meas tran value max magnitude from=$&from to=$&to
-      if value > worst_change
-        let worst_change = value
+      if value > worst_window
+        let worst_window = value
       end
       let when = to - 50n
       unlet value
@@ -212,7 +226,9 @@ if undriven = 0
 
     * keep the figures in variables, which outlive the plot
     set end_$side = "$&worst_end"
-    set change_$side = "$&worst_change"
+    set settled_$side = "$&settled"
+    set change_$side = "$&change"
+    set window_$side = "$&worst_window"
     set turn_on_$side = "$&worst_turn_on"
     set dip_$side = "$&worst_dip"
     set select_$side = "$&worst_select"
@@ -233,6 +249,14 @@ if undriven = 0
   if code_change_floating_mv > code_change_held_mv
     let code_change_mv = code_change_floating_mv
   end
+  let code_step_window_held_mv = $window_held*1000
+  let code_step_window_floating_mv = $window_floating*1000
+  let code_step_window_mv = code_step_window_held_mv
+  if code_step_window_floating_mv > code_step_window_held_mv
+    let code_step_window_mv = code_step_window_floating_mv
+  end
+  let code_step_start_held_mv = $settled_held*1000
+  let code_step_start_floating_mv = $settled_floating*1000
   let turn_on_held_mv = $turn_on_held*1000
   let turn_on_floating_mv = $turn_on_floating*1000
   let turn_on_mv = turn_on_held_mv
@@ -251,6 +275,11 @@ if undriven = 0
   echo "code_change_mv = $&code_change_mv"
   echo "code_change_held_mv = $&code_change_held_mv"
   echo "code_change_floating_mv = $&code_change_floating_mv"
+  echo "code_step_start_held_mv = $&code_step_start_held_mv"
+  echo "code_step_start_floating_mv = $&code_step_start_floating_mv"
+  echo "code_step_window_mv = $&code_step_window_mv"
+  echo "code_step_window_held_mv = $&code_step_window_held_mv"
+  echo "code_step_window_floating_mv = $&code_step_window_floating_mv"
   echo "turn_on_mv = $&turn_on_mv"
   echo "turn_on_held_mv = $&turn_on_held_mv"
   echo "turn_on_floating_mv = $&turn_on_floating_mv"
@@ -264,7 +293,7 @@ else
   alterparam held=0
   reset
   save v(OUT) v(VREF)
-  tran 100n 190u uic
+  tran 100n $&t_stop uic
 
   * undriven buffer row ends
   let magnitude = abs(v(OUT) - v(VREF))

@@ -61,6 +61,16 @@ ddark DARK COLUMNS microled area={27*48}
 .control
 set num_threads=1
 set filetype=binary
+
+* save the terminals of every device under xdut
+* The node list is read from run.sp, the netlist as signoff writes it, so it
+* follows the cells that this run simulates. Saving every node would add the
+* models' internal nodes and make the raw file over ten times larger. A
+* failed list leaves saves.txt missing, and source then stops the run.
+shell python3 $ROOT/benches/lib/stress.py saves run.sp xdut saves.txt
+source saves.txt
+save $stress_nodes
+
 tran 20n 180u uic
 write stress.raw
 .endc

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice by readers who had only the specification and the plan. The first review (R1 to R14) was answered by the second revision of the plan. The second review raised four cases (S1 to S4) against that revision. The table gives each failing case, its severity, the fix or the reason for none, and the test or run that covers it.
+The plan was reviewed twice by readers who had only the specification and the plan. The first review (R1 to R14) was answered by the second revision of the plan. The second review raised four cases (S1 to S4) against that revision. A review of the first whole circuit and its CI run raised D1 to D8. The table gives each failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +46,7 @@ The plan was reviewed twice by readers who had only the specification and the pl
      - serious to minor
      - At 3.6 V the SCAN inverters and the output gate drive hold the full supply across one device.
      - Thick oxide for a 3.3 V supply plus 10%; no device may see more than VDD.
-     - own row ``device_voltage`` at ff_hot
+     - own row ``device_voltage`` at ff_hot, still open (listed in pending)
    * - R8
      - probably serious
      - In the 0.1 to 5 mA step the Miller network must deliver far more than its standing current, and the sensing pair leaves its linear range.
@@ -85,7 +85,7 @@ The plan was reviewed twice by readers who had only the specification and the pl
    * - S1
      - serious
      - In the load step the Miller network needs over 100 uA while its class-A bias allows a fraction, so C_DMC collapses; biasing it for the peak would break the current and offset budgets.
-     - The injection path is class AB in the undershoot direction (common-gate buffer into the 1:K sink), so no large standing current is needed. The step bench prints the injection swing.
+     - The injection path is class AB in the undershoot direction (common-gate buffer into the 1:K sink), so no large standing current is needed. In the overshoot direction it stays class A, and the output-gate dampers' current limits keep the release fast (D2). The step bench prints both swings.
      - rows ``undershoot``, ``settling``, ``offset`` and ``quiescent_current``
    * - S2
      - serious
@@ -95,10 +95,50 @@ The plan was reviewed twice by readers who had only the specification and the pl
    * - S3
      - serious
      - The blanking time had no value, so a controller could light the LEDs before the rail recovers from a code change.
-     - The code changes 0.5 us after the LEDs turn off and the LEDs turn on 4.5 us later (5 us of blanking). The excursion and the error at turn-on are gated.
-     - own rows ``code_change_excursion`` and ``turn_on_error``
+     - The README's matrix contract gives the row-change sequence: the row switch opens 0.5 us after the sinks stop, the code falls at 1.0 us, the next row's switch closes at 1.5 us, the code rises at 3.0 us and the LEDs turn on at 5.0 us, the least blanking time. The excursion of a code change alone and the error at every turn-on are gated.
+     - own rows ``code_change_excursion`` and ``turn_on_error``, the latter still open (listed in pending)
    * - S4
      - serious
      - Model agreement could pass at 1.5 V alone, where the output PMOS stays saturated.
      - The model bench must cover all six load points at both VREF values in each corner, with Gm3 and the output conductance taken against load current and VREF.
      - not built yet (listed in pending)
+   * - D1
+     - serious
+     - Every row's cathodes floated once its sinks stopped, so a row's capacitance and current left the rail within 100 ns. With dark rows held, each column keeps its 31 dark LEDs and the row's current decays into them instead, which changes every row-change event.
+     - The matrix contract (row-change sequence, held or floating dark rows, sink capacitance, least blanking time, when the code may change) is in the README. ``benches/lib/matrix.spice`` has shared column nodes, row lines with their capacitance, hv PMOS row switches, hold devices and channel sinks. The six-row bench runs held and floating dark rows and reads each event in its own window, with two quiet full-scale code steps on a settled dark rail for the code change alone. The frame runs with held dark rows.
+     - own rows ``code_change_excursion`` and ``turn_on_error`` (still open, listed in pending), rows ``scan`` and ``frame``; the turn-off rise and the turn-on dip are printed for both conditions
+   * - D2
+     - serious
+     - The Miller injection fell only by its standing current in the return step, so the rail overshot 164 to 398 mV, and a full-row turn-off took the rail to VDD.
+     - The output-gate dampers, which held the output PMOS on, sink through current limits, so the release of a full row peaks at 2.13 V instead of 3.28 V at typical. A class-AB injection was tried and dropped (design notes). The code falls 0.5 us after the row switch has opened, so no code below the map of a load on the rail occurs, and the decaying load of held columns is never seen at a lower code.
+     - the step bench prints both injection swings and the return step; the six-row bench prints the turn-off rise for both conditions
+   * - D3
+     - serious
+     - The load step settled in 22.2 us at ss_cold with VREF 2.7 V, through a pole-zero pair near 20 kHz.
+     - Output PMOS 500/0.45 (from 250/0.45) with its replica, and Cm2 of 5.9 pF.
+     - row ``settling`` at three corners
+   * - D4
+     - serious
+     - The Miller loop had 43.4 deg at the dark point at ff_hot.
+     - Cm2 of 5.9 pF and a sensing tail of 17 uA, which lowers gm_s and the sensing pair's share of the offset.
+     - own row ``dark_miller_loop_phase_margin``, row ``offset``
+   * - D5
+     - serious
+     - The rail sat at VDD for the first 27 us after power-up at ss_cold, and no bench covered power-up with late IBIAS or an undriven SCAN.
+     - A power-on hold keeps the output gates off until VDD and IBIAS have been up for about 20 us. A rail forced to either supply and released returns at every corner, so no rail-stuck state is an equilibrium. Plain Newton still fails from zero, so the small-signal benches keep the transient operating point.
+     - own rows ``startup_time`` and ``startup_excursion`` (1 us and 100 us ramps, both VREF values, every corner); the 1 ms ramp at typical in the crossings record
+   * - D6
+     - serious
+     - The CI run took 1923 s on 8 cores, most of it in the Miller-loop bench, whose transient operating point ran three times.
+     - One transient operating point per run (keepopinfo), both injections of the Miller loop in one sweep, a 60 us operating-point transient with trtol 30 in the small-signal and offset benches, and a frame with three rotating row lines (11 CPU-minutes against 25). The planted faults aim at single short runs. The run is still over 25 minutes, because each transient operating point costs 25 s for every copy of the buffer, and that item stays open.
+     - the CI wall time printed by ``.ci/run``; ``ci-time`` in pending
+   * - D7
+     - minor
+     - The README's results table was a placeholder.
+     - The table holds each row's worst figure over the corners, with the run that made it and the netlist (schematic or extracted core).
+     - README
+   * - D8
+     - minor
+     - The output noise was 106 uVrms at typical against the stretch row's 100.
+     - The contributions by device are in the design notes. No reduction was found that costs no other row, so the stretch row stays missed.
+     - stretch row ``noise``

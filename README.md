@@ -22,31 +22,111 @@ The technique follows Chung et al., "A Dynamic Compensated and 95% High-Efficien
 | Cell | Kind | Contents |
 |---|---|---|
 | `bias_tree` | xschem leaf | IBIAS diode, PMOS reference, cascode gates, class-AB replicas, common-gate bias |
-| `input_stage` | xschem leaf | NMOS pair (four fingers a side), folding sources, PMOS cascodes, NMOS cascode mirror, N1 damping |
-| `second_stage` | xschem leaf | positive-gm stage into GP, NMOS dampers on GP and GN |
-| `output_stage` | xschem leaf | floating class-AB pair, output PMOS 250/0.45 and NMOS 48/0.45, Cm2 |
+| `input_stage` | xschem leaf, drawn | NMOS pair (four fingers a side, common centroid), folding sources, PMOS cascodes, NMOS cascode mirror, N1 damping |
+| `second_stage` | xschem leaf | positive-gm stage into GP, NMOS dampers on GP and GN behind current limits |
+| `output_stage` | xschem leaf | floating class-AB pair, output PMOS 500/0.45 and NMOS 48/0.45, Cm2 of 5.9 pF |
 | `current_buffer` | xschem leaf | common-gate buffer (X), Req sensing pair, 1:K sinks into the input stage |
-| `req_bank` | xschem leaf | Ra (rsil), R0 to R31 (rppd), NMOS switches with dummies, SCAN drivers and pull-ups |
-| `miller_cap` | xschem leaf | Cc (cap_cmim) |
+| `req_bank` | xschem leaf, drawn | Ra (rsil), R0 to R31 (rppd), NMOS switches with dummies, SCAN drivers and pull-ups |
+| `miller_cap` | xschem leaf, drawn | Cc (cap_cmim) |
 | `miller_network` | SPICE | current buffer, Req bank and Cc |
 | `arkdamp` | SPICE | the whole buffer |
 
-The top cell's ports are `VDD VSS VREF FB OUT IBIAS SCAN0 ... SCAN31`. FB is the inverting input, tied to OUT at the load. IBIAS takes 10 uA from the bench. SCANk high puts Rk into Req; code k has SCAN0 to SCAN(k-1) high, and an undriven word reads code 32.
+## Pins
 
-The IP has no logic. SCAN is a thermometer word from the system's row controller, and each bit only buffers into a switch gate, so there is nothing to clock, store or synthesise.
+The top cell's SPICE port order is `VDD VSS VREF FB OUT IBIAS SCAN0 ... SCAN31`.
+
+| Pin | Direction | Range | Notes |
+|---|---|---|---|
+| VDD | supply | 3.0 to 3.6 V | thick-oxide 3.3 V supply, plus and minus 10% |
+| VSS | ground | 0 V | substrate |
+| VREF | input | 1.5 to 2.7 V | gate of the input pair, no DC current |
+| FB | input | equals OUT | inverting input, tied to OUT at the load (Kelvin sense) |
+| OUT | output | 1.5 to 2.7 V | sources 0 to 5 mA into the anode rail |
+| IBIAS | input | 10 uA | bench current into the pin, taken by a diode-connected NMOS to VSS |
+| SCAN0 to SCAN31 | input | 0 or VDD | thermometer word, code k has SCAN0 to SCAN(k-1) high, SCANk high puts Rk into Req |
+
+SCAN only drives switch gates through inverters. A weak pull-up on every bit makes an undriven word read code 32, which is stable at every load. The IP has no logic: nothing is clocked or stored, so there is no logic testbench, no digital flow and no logic fault.
+
+## Start-up
+
+Apply VREF before or with VDD, and IBIAS with or after VDD. A power-on hold keeps the rail at VSS, and so the LEDs dark, until VDD and IBIAS have both been up for about 20 us. The rail is then within 10 mV of VREF at most 60 us after IBIAS arrives, with VDD ramps from 1 us to 100 us and SCAN left open, and it never rises more than 300 mV above VREF on the way. Drive SCAN whenever the row controller is ready, since an undriven word reads code 32.
+
+## Driving the LED matrix
+
+The rail feeds a matrix of 32 rows and 48 columns. Each row has an hv PMOS row switch from the rail to its row line, and each column a channel sink of 5 mA/48 on the LED cathodes. The code must never be below the map of the load that is on the rail (`benches/lib/code_map.spice`, code = round(32 sqrt(N/48)) for N lit LEDs), so it falls only after a row's load has left the rail and rises before the next row lights. A row change follows this sequence, with times counted from the moment the lit row's sinks stop.
+
+| Time | Event |
+|---|---|
+| 0 | the channel sinks of the lit row stop (100 ns edges) |
+| 0.5 us | the row switch opens; with held dark rows, the line's hold device closes 50 ns later |
+| 1.0 us | the code falls to 0, because no lit load is left on the rail |
+| 1.5 us | the next row's switch closes (its hold device opened 50 ns before) |
+| 3.0 us | the code rises to the next row's code |
+| 5.0 us | the next row's sinks start (LED turn-on); this is the least blanking time |
+
+Change VREF only in a slot with every row switch open, at code 0, and light the next row after the rail has followed (the frame bench ramps VREF by 1.2 V in 10 us and lights the next row 13 us later). With dark rows held, a rail that rises under a selected row charges every column's dark LEDs through that row's LEDs, which lights them and loads the rail with several nF at code 0.
+
+The benches assume the following system parts, which you must match or better:
+
+| Part | Value in the benches |
+|---|---|
+| row switch | sg13_hv_pmos 800/0.4, 39 mV drop at 5 mA (ss, -40 C, rail 2.7 V, gate at 0 V) |
+| row line | 5 pF each |
+| channel sink | 104.2 uA, 100 ns edges, about 0.1 V compliance, 2 pF with its column wire |
+| dark rows | either held at VSS by an hv NMOS, or floating (no discharge path) |
+| SCAN drive | 0 to VDD through 1 kOhm with 20 ns edges |
+
+With dark rows held, each lit LED's column keeps its 31 dark LEDs (8 pF each at zero bias), so a row's current decays into them over about a microsecond after its sinks stop. With dark rows floating, the dark lines follow the columns and a full row's current stops within nanoseconds, so the rail loses its whole load at once. The benches run both.
+
+## The drawn core
+
+The input stage, the Req bank and Cc are drawn by `layout/core.py` from the kit's PCells at written coordinates. The input pair is a common-centroid array with dummy fingers at both ends, and the tail and folding-source halves are interleaved the same way. R0 to R31 are identical rppd segments in one row with dummies at both ends, each with its switch, half-size dummies and drivers in a bit slice below it, and Ra is an rsil device at the end of the row. `signoff/core.toml` checks DRC, LVS and extraction of the three cells, and the whole-buffer rows run with them from their extraction.
+
+![Drawn core: input stage (top left), Cc (top middle) and the Req bank (bottom)](doc/core_layout.png)
 
 ## Results
 
-RESULTS_TABLE
+The figures below are the worst of each row over tt, ss_cold and ff_hot from `signoff run signoff/arkdamp.toml` on 2026-12-23, on the circuit of this revision. In that run the input stage, the Req bank and Cc were simulated from their extraction and the other four cells from their schematics. signoff calls such a mixed netlist "schematic" in its own table. The whole table, with every value, is in `build/signoff/arkdamp/spec/` after `make check`.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| `phase_margin` | at least 45 deg | 65.145 deg | ff_hot cload=8.4e-09 iload=0.0001 vref=1.5 | met |
+| `miller_loop_phase_margin` | at least 45 deg | 52.702 deg | ss_cold cload=4.2e-09 iload=0.005 vref=1.5 | met |
+| `phase_margin_60` | at least 60 deg | 74.565 deg | tt cload=8.4e-09 iload=0.0001 vref=1.5 | met (stretch) |
+| `ugb_ratio` | at least 4 | 7.1265 | ff_hot vref=1.5 | met |
+| `offset` | at least -10, at most 10 mV | 8.0129 mV | tt vref=1.5, 3sigma of 30 samples | met |
+| `load_regulation` | at most 5 mV | 1.273 mV | ss_cold vref=1.5 | met |
+| `undershoot` | at most 300 mV | 251.54 mV | ff_hot vref=1.5 | met |
+| `settling` | at most 20 us | 18.735 us | ss_cold vref=2.7 | met |
+| `quiescent_current` | at most 350 uA | 318.04 uA | tt | met |
+| `scan` | at most 10 mV | 7.1342 mV | ss_cold | met |
+| `frame` | at most 10 mV | 1.6903 mV | tt | met |
+| `model_phase_margin` | at most 6 deg | not built | - | not measured |
+| `noise` | at most 100 uV | 119.06 uV | ff_hot vref=1.5 | missed (stretch) |
+| `offset_systematic` | at least -10, at most 10 mV | -0.20774 mV | ff_hot vref=1.5 | met |
+| `dark_phase_margin` | at least 45 deg | 108.63 deg | ss_cold cload=2e-11 code=32 iload=0 vref=1.5 | met |
+| `dark_miller_loop_phase_margin` | at least 45 deg | 56.791 deg | ff_hot cload=2e-11 code=32 iload=0 vref=1.5 | met |
+| `code_change_excursion` | at most 300 mV | 36.957 mV | ff_hot | met |
+| `turn_on_error` | at most 10 mV | 128.37 mV | ss_cold | missed |
+| `undriven_scan` | at most 10 mV | 7.214 mV | ss_cold undriven=1 | met |
+| `startup_time` | at most 60 us | 42.242 us | ss_cold ramp=0.0001 vref=2.7 | met |
+| `startup_excursion` | at most 300 mV | 293.98 mV | ff_hot ramp=0.0001 vref=2.7 | met |
+| `frame_code_rule` | at most 0 | 0 | tt | met |
+| `device_voltage` | at most 3.6 V | 3.7277 V | ff_hot held=1 | missed |
+
+The rows still missed are listed in `signoff/pending` with their reasons, and the design notes give their causes. The crossings of the specification's ranges that CI does not run are recorded in `runs/crossings.md`.
 
 ## Using it
 
-You need ngspice, xschem, GNU make, Python 3 and the `signoff` command, with the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is the project's sign-off tool: it runs the benches at the corners, holds each figure to the specification and prints a verdict on its last line. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+You need ngspice, xschem, KLayout, GNU make, Python 3 and the `signoff` command, with the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is the project's sign-off tool: it runs the benches at the corners, holds each figure to the specification and prints a verdict on its last line. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make sim` | netlists the leaf cells and runs every specification row of the whole buffer, printing the results table |
-| `make check` | netlists, runs the Python tests, runs `signoff run -j 8` on each configuration in `signoff/` and prints `signoff/pending` |
+| `make layout` | draws the core (input stage, Req bank, Cc) into `build/gds/` |
+| `make layout-png` | draws the core and writes its picture, `doc/core_layout.png` |
+| `make check` | netlists, draws the core, runs the Python tests, runs `signoff run -j 8` on each configuration in `signoff/` and prints `signoff/pending` |
+| `make crossings` | runs the short benches once at the crossings of the specification's ranges and writes `runs/crossings.md` |
 
 `make check` is the test command that CI runs (`.ci/run`).
 
@@ -58,6 +138,8 @@ You need ngspice, xschem, GNU make, Python 3 and the `signoff` command, with the
 | `spice/` | upper levels |
 | `benches/` | ngspice benches; `benches/lib/` holds the bench supplies, the SCAN driver, the LED model, the code map and the measurement scripts |
 | `model/` | node model of all three loops and the crossing search |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `layout/` | the core's drawing script and its picture script |
+| `signoff/` | sign-off configurations (`arkdamp.toml` for the whole buffer, `core.toml` for the drawn core, `crossings/` outside CI), the locked limits and the pending list |
+| `runs/` | recorded results of the runs too long for CI |
 | `tests/` | Python tests and planted faults |
-| `doc/` | design review and design notes |
+| `doc/` | design review, design notes and the picture of the drawn core |

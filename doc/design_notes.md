@@ -42,6 +42,67 @@ The buffer read 2.2 mV high with no mismatch. MY drained into DN at 0.81 V and M
 
 With the matched dummy drive, the six-row transient stopped with a timestep of 1e-19 s at the first falling code change at reltol 1e-4. The long transients (scan, frame, stress) run at reltol 3e-4, where they complete and their row-end errors agree with the shorter benches.
 
-## Row turn-off overshoots the rail (open)
+## Dampers held the output PMOS on at a load release
 
-When a full row turns off, the LEDs' channel sinks open and the rail loses its 8.4 nF in 100 ns while the output PMOS still sources 5 mA, with the code at 32 and the loop at its slowest. The rail then rises by about 1.7 V in the six-row bench and is still 55 mV off when the next row lights, 5 us later. The code change itself now moves X by less than 0.1 pC. This is listed as open in the pending list: the output stage must sink the released current faster, or the blanking must be longer.
+When a full row left the rail at once, OUT jumped towards VDD and stayed there for about 2 us before the loop pulled it back (release bench at tt: 5 mA and 8.4 nF removed in 20 ns at code 32, peak 3.28 V). N1 went to the rail at once, so the loop asked for the right thing. The output gates did not follow. The jump of OUT lifts GP through Cm2, and the damper gates follow GP through CDP and CDN, so the two GP dampers sank up to 37 uA and took the whole 31 uA that M14 can push into GP. GP stopped at 2.55 V with the output PMOS still on, and the floating pair passed too little current to lift GN and turn the output NMOS on. The GP dampers now sink through MLP, a 20 uA limit at twice their standing current, and the GN damper through MLN, a 5 uA limit. The same release then peaks at 2.13 V and is back within 20 mV 5 us later. The return step at 8.4 nF overshoots 132 mV at tt against 217 mV before (step bench). The six-row bench had shown the same failure as a 1.7 V rise when a full row turned off.
+
+A series limit degenerates the damper it protects. With the original 2/4 dampers the limit cost 14 degrees of Miller-loop margin at 4.2 nF and 5 mA (51.7 to 37.4 deg, inner bench at tt), so the GP dampers were doubled to 4/4 at 5 uA each. That restores the margin (53.4 deg) and adds 5 uA of supply current.
+
+A class-AB Miller injection was tried as well. The common-gate node X got a diode beside MCB, and the overshoot half of the sensing pair and of the Cc current was mirrored into a PMOS source at FR, so that the injection could rise both ways. It kept the small-signal loop as it was, but its two extra mirror poles cost 11 degrees of Miller-loop margin at the dark point at ff_hot (43.7 to 32.4 deg), and it did not shorten the settling at ss_cold with VREF 2.7 V. It was dropped, because the release was limited by the dampers and not by the injection. The injection therefore stays class A in the overshoot direction, and the step bench prints both of its swings.
+
+## Slow settling tail at ss_cold with VREF 2.7 V
+
+At ss_cold with VREF 2.7 V the 5 mA step settled in 22.2 us against 20. After the undershoot the rail rose about 15 mV above its final level and decayed over 10 us. A 0.5 mA step at the same point showed the same shape at a sixth of the size, so the tail is linear. The outer loop gain there has a phase dip near 20 kHz that the other corners do not show. At 2.7 V out and 3.0 V supply the output PMOS is in triode at 5 mA, its gain Gm3/g_o falls below 1, and the N1 and GP dampers, which above their 80 kHz corners load N1 and GP with about 100 uS and 60 uS, then compete with the Miller capacitance near the code-32 crossing (38 kHz at that corner). This pole-zero pair is the slow tail. Halving RD1 or RDP and RDN (corners twice as high) shortened the settling to 6 to 7 us but cost 9 degrees of Miller-loop margin at 4.2 nF and 5 mA, so the corners stayed. The output PMOS is now 500/0.45 (from 250/0.45), which keeps more of its gain in triode, and its class-AB replica M8 scales with it. The settling at that corner is 18.6 us in a step-bench run, with the undershoot at 237 mV. Cm2 grew to 5.9 pF with it, because the wider PMOS adds gate capacitance to GP.
+
+## Miller loop at the dark point at ff_hot
+
+With the rail dark at code 32 (20 pF, no load) the Miller loop had 43.4 deg at ff_hot, where its crossing sits near 2 MHz. Cm2 of 5.9 pF (from 4.9 pF) and a sensing tail of 17 uA (from 20 uA, so gm_s and K gm_s fall by 15% to about 5 gm1) lower the Miller-loop gain there. The dark Miller loop has 55.8 deg at ff_hot in an inner-bench run of the candidate circuit, and the lower gm_s also lowers the offset and noise that the sensing pair adds through K gm_s/gm1.
+
+## Rail ran to VDD at power-up
+
+The six-row bench at ss_cold showed the rail at VDD for the first 27 us after power-up. Two causes were found in the start-up bench. With IBIAS late, nothing biases the output gates, GP lags VDD by 1.3 to 1.5 V and the output PMOS charges the rail, until GN rises through the floating pair and the output NMOS pulls it back to VSS. With IBIAS present and a 10 us VDD ramp, GP again lags, because the ramp kicks the GP damper gates up through CDP and the dampers take most of what M14 can push into GP. A power-on hold in the second stage now keeps GP at VDD and GN high while a 1.9 pF node, charged at 0.25 uA from IBIAS, rises, so the rail stays at VSS until VDD and the bias have been up for about 20 us. The start-up bench then reaches VREF within 10 mV 36 to 42 us after IBIAS arrives, and the rail never rises more than 294 mV above VREF (startup bench at the three corners, 1 us and 100 us ramps).
+
+A rail held at either supply is not an equilibrium. The rail was forced to VDD or VSS through 1 Ohm for 100 us at tt, ss_cold and ff_hot with 8.4 nF, 1 mA and code 32, and then let go. The output stage drove it back at full strength at every corner (20 to 59 mA into the hold), and it was within 10 mV of VREF 13 to 58 us after release. Newton from a nodeset at either rail did not converge to an operating point there. The states seen earlier were transient operating points cut short while the rail was still at VDD.
+
+## Rail not back at LED turn-on (open)
+
+With the row change of the pin table (5 us of blanking), the rail is 18 to 41 mV off when the LEDs turn on with dark rows held and 58 to 128 mV off with dark rows floating (scan bench at the three corners), against 10 mV. Large rail events rail N1: the release when a full row's current stops, and the dip when the next row's line is switched onto the rail and charged. The N1 damper gate (G1) and the GP and GN damper gates then return to their bias through 1 MOhm with time constants of 2 to 3 us, and while they do the dampers inject tens of microamps that the loop can cancel only slowly at high codes, where the code-32 loop crosses at 46 to 77 kHz on a dark rail. Three further row-change sequences were tried in hand runs of the scan bench at tt with dark rows floating, on the schematic, with only the sequence parameters of benches/lib/matrix.spice changed:
+
+| Attempt | Sequence | Worst error at turn-on |
+|---|---|---|
+| 1 | the pin table's sequence, 5 us blanking | 65 mV |
+| 2 | code to 0 at 0.6 us, next row at 1.0 us, code set at 5.0 us, 9 us blanking | 67 mV |
+| 3 | row switch opened 0.2 us before the sinks stop, code to 0 with it, 5 us blanking | 77 mV |
+| 4 | sinks ramped over 2 us, row gates ramped over 2 us, 8 us blanking | 78 mV |
+
+None brings the rail within 10 mV, because each leaves one event large enough to rail N1 within a few microseconds of the turn-on. The row stays open in the pending list with its best figure.
+
+## Reference change lit a selected row
+
+With dark rows held, the frame read 28.6 mV at the end of the slot where VREF ramps from 1.5 to 2.7 V (frame bench at tt), against 1.7 mV or less at every other row end. In a hand run at tt with one row selected over 31 held rows at code 0, the rail was 18 mV low 10 us after the ramp, while the columns rose from 0.55 to 1.68 V. The rising rail forward-biases the selected row's LEDs, which charge every column's 31 held dark LEDs, so those LEDs light and the rail carries several nF at code 0, a code below the map of that load. No change of the buffer can make that allowed. The matrix contract in the README now changes VREF only with every row switch open, and the frame keeps that slot's line open and held. The frame then reads 1.69 mV (frame bench at tt).
+
+## Device voltage at a row select (open)
+
+The stress bench now takes the largest voltage between two terminals of any one device instead of the widest spread between any two nodes. At ff_hot it reads 3.68 V with dark rows floating and 3.73 V with them held, against 3.6 V. The worst devices are the Req bank's gate drivers. When a row switch closes onto a held line at VSS, the 2.7 V rail falls by 1.36 V in 15 ns. Y and the string nodes follow it by 0.55 V, and the gate capacitance of the switches and their dummies pulls the dummy gates 0.14 V below VSS and, on the way back, the switch gates 85 mV above VDD. Those gate nodes are driven through long series devices, which slow their edges so that the switches and dummies move together, and which cannot hold them during a 15 ns kick. The keeper beside each dummy driver holds a dummy gate only at VDD, so it does not act on this kick. The row stays open in the pending list.
+
+## Operating point still needs the transient
+
+Newton from zero fails at every small-signal bench. It also failed, through gmin and source stepping, with a nodeset on all 748 circuit nodes taken from a converged operating point of the same deck (pm at tt, 8.4 nF, 5 mA, VREF 2.7 V), so the benches keep the transient operating point, which signoff notes on each. Its cost is set by the devices: a timestep takes about 26 ms, 913 PSP devices are evaluated at each Newton step, and 673 of them sit in the Req bank's 32 bit slices. KLU was no faster than the default solver (53.5 s against 55.8 s for a 50 us transient). The small-signal benches now stop that transient at 60 us instead of 100 us, after the power-on hold has let go and the rail has settled, which saves about a quarter of each run. A looser reltol of 1e-3 would save more but makes the transient fail with too small a timestep at tt with VREF 1.5 V. The offset bench keeps reltol 1e-4 and 50 us, because its figure is the operating point itself, and at 50 us it reads 31 uV off its value at 100 us (tt, VREF 1.5 V).
+
+## Output noise above the stretch row
+
+The output noise at 20 pF, code 0 and 0.1 mA is 103.4 uVrms from 10 Hz to 1 MHz at tt with VREF 1.5 V, against the stretch row's 100 uV, and up to 119 uV at ff_hot (noise bench). A .noise run of the same point at tt with every device's contribution printed gives the largest ones:
+
+| Device | Block | Contribution (uVrms) |
+|---|---|---|
+| M0, IBIAS diode | bias_tree | 47.7 |
+| RDP, GP damper bias resistor (kT/C of CDP) | second_stage | 45.3 |
+| MSX1, MSX2, MSY1, MSY2, sensing pair | current_buffer | 64.7 together |
+| MNX, MNXO, NX mirror | current_buffer | 43.8 together |
+| M13a to M13e, GP source | second_stage | 43.5 together |
+| M14a to M14f | second_stage | 39.8 together |
+| M15a to M15c | second_stage | 31.2 together |
+| Ra (rsil) | req_bank | 23.5 |
+| M13, M15, bias mirrors | bias_tree | 23.2 each |
+
+No single source dominates. The IBIAS diode's noise reaches every current in the buffer, the RDP term is the kT/C noise of the 1.9 pF damper capacitor and only falls with a larger capacitor, and the sensing pair's noise reaches the input through K gm_s/gm1, which the dark Miller-loop margin already pulled down. Each reduction found costs area in a compensation or damping capacitor or moves a loop that the phase-margin rows hold, so the stretch row stays missed.
