@@ -68,17 +68,15 @@ cloadi OUTI 0 {cload}
 iloadi OUTI 0 {iload}
 
 * keepopinfo saves the operating point that the ac analysis finds
-.option method=gear reltol=1e-4 trtol=30 keepopinfo
+.option method=gear reltol=1e-4 keepopinfo
 .control
 set num_threads=1
 
 * Settle by a 60 us transient from zero, since Newton from zero does not
 * converge here. The power-on hold lets go about 20 us in, and by 60 us the
 * rail is within 0.4 mV of VREF at every load point (pm prints it as
-* dc_error_mv). trtol=30 lets the transient take longer steps, which
-* saves about a fifth of each run and moves no figure, since only the state
-* it ends in is used. At reltol 1e-3 the transient fails with too small a
-* timestep at tt with VREF 1.5 V.
+* dc_error_mv). At reltol 1e-3, or with trtol 30, the transient fails with
+* too small a timestep at tt at 20 pF.
 * The ac sweep reruns it, so there is one.
 optran 0 0 0 100n 60u 0
 ac dec 30 1k 300meg

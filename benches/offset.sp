@@ -21,15 +21,14 @@ xdut VDD 0 VREF OUT OUT IBIAS
 cload OUT 0 20p
 iload OUT 0 1m
 
-.option method=gear reltol=1e-4 trtol=30
+.option method=gear reltol=1e-4
 .control
 set num_threads=1
 
 * Settle by a transient from zero, since Newton from zero does not converge
 * here. The power-on hold lets go about 20 us in, and at this load the rail
 * is within 1 uV of its value at 100 us by 60 us at typical, where the
-* samples run. trtol=30 lets the transient take longer steps, which saves
-* about a quarter of the run and moved the offset by 0.2 uV.
+* samples run.
 optran 0 0 0 100n 60u 0
 op
 let offset = (v(OUT) - v(VREF))*1000

@@ -130,7 +130,7 @@ The plan was reviewed twice by readers who had only the specification and the pl
    * - D6
      - serious
      - The CI run took 1923 s on 8 cores, most of it in the Miller-loop bench, whose transient operating point ran three times.
-     - One transient operating point per run (keepopinfo), both injections of the Miller loop in one sweep, a 60 us operating-point transient with trtol 30 in the small-signal and offset benches, and a frame with three rotating row lines (11 CPU-minutes against 25). The planted faults aim at single short runs. The run is still over 25 minutes, because each transient operating point costs 25 s for every copy of the buffer, and that item stays open.
+     - One transient operating point per run (keepopinfo), both injections of the Miller loop in one sweep, a 60 us operating-point transient in the small-signal benches, and a frame with three rotating row lines (11 CPU-minutes against 25). The planted faults aim at single short runs. The run is still over 25 minutes, because each transient operating point costs 25 s for every copy of the buffer, and that item stays open.
      - the CI wall time printed by ``.ci/run``; ``ci-time`` in pending
    * - D7
      - minor

@@ -87,7 +87,7 @@ The stress bench now takes the largest voltage between two terminals of any one 
 
 ## Operating point still needs the transient
 
-Newton from zero fails at every small-signal bench. It also failed, through gmin and source stepping, with a nodeset on all 748 circuit nodes taken from a converged operating point of the same deck (pm at tt, 8.4 nF, 5 mA, VREF 2.7 V), so the benches keep the transient operating point, which signoff notes on each. Its cost is set by the devices: a timestep takes about 26 ms, 913 PSP devices are evaluated at each Newton step, and 673 of them sit in the Req bank's 32 bit slices. KLU was no faster than the default solver (53.5 s against 55.8 s for a 50 us transient). The small-signal benches now stop that transient at 60 us instead of 100 us, after the power-on hold has let go and the rail has settled, which saves about a quarter of each run. A looser reltol of 1e-3 would save more but makes the transient fail with too small a timestep at tt with VREF 1.5 V. The offset bench keeps reltol 1e-4 and 50 us, because its figure is the operating point itself, and at 50 us it reads 31 uV off its value at 100 us (tt, VREF 1.5 V).
+Newton from zero fails at every small-signal bench. It also failed, through gmin and source stepping, with a nodeset on all 748 circuit nodes taken from a converged operating point of the same deck (pm at tt, 8.4 nF, 5 mA, VREF 2.7 V), so the benches keep the transient operating point, which signoff notes on each. Its cost is set by the devices: a timestep takes about 26 ms, 913 PSP devices are evaluated at each Newton step, and 673 of them sit in the Req bank's 32 bit slices. KLU was no faster than the default solver (53.5 s against 55.8 s for a 50 us transient). The small-signal benches now stop that transient at 60 us instead of 100 us, after the power-on hold has let go and the rail has settled, which saves about a quarter of each run. A looser reltol of 1e-3, or trtol 30, would save more but makes the transient fail with too small a timestep at tt at 20 pF. The offset bench runs the same 60 us, because its figure is the operating point itself, and at 50 us it read 31 uV off its value at 100 us (tt, VREF 1.5 V).
 
 ## Output noise above the stretch row
 
