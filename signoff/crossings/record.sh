@@ -17,6 +17,7 @@ mkdir -p build/signoff runs
 if [ "${1:-}" != "--record-only" ]; then
     rm -rf "$out" "$ramp_out"
     {
+        echo "command='$command'"
         echo "commit=$(git rev-parse --short HEAD)"
         echo "changed='$(git status --porcelain --untracked-files=no | awk '{print $2}' | tr '\n' ' ')'"
         echo "started='$(date -u '+%Y-%m-%d %H:%M UTC')'"
