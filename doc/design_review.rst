@@ -35,7 +35,7 @@ The plan was reviewed twice by readers who had only the specification and the pl
    * - R5
      - serious
      - A 32 to 0 code change pushes several pC of switch charge through the buffer into N1 and kicks the rail.
-     - Half-size dummies driven by a matched slow driver fed with the inverted bit, and codes that change in the blanking time while the LEDs are dark.
+     - Half-size dummies driven by a minimum inverter from the inverted bit, beside the switch's own minimum inverter, so both charges move within about a nanosecond, and codes that change in the blanking time while the LEDs are dark.
      - own rows ``code_change_excursion`` and ``turn_on_error`` (scan bench), row ``frame`` through all 33 codes
    * - R6
      - serious
@@ -46,7 +46,7 @@ The plan was reviewed twice by readers who had only the specification and the pl
      - serious to minor
      - At 3.6 V the SCAN inverters and the output gate drive hold the full supply across one device.
      - Thick oxide for a 3.3 V supply plus 10%; no device may see more than VDD.
-     - own row ``device_voltage`` at ff_hot, still open (listed in pending)
+     - own row ``device_voltage`` at ff_hot, 3.63 V against 3.6 V after three recorded driver variants (design notes), recorded as out of reach and listed in pending
    * - R8
      - probably serious
      - In the 0.1 to 5 mA step the Miller network must deliver far more than its standing current, and the sensing pair leaves its linear range.
@@ -130,7 +130,7 @@ The plan was reviewed twice by readers who had only the specification and the pl
    * - D6
      - serious
      - The CI run took 1923 s on 8 cores, most of it in the Miller-loop bench, whose transient operating point ran three times.
-     - One transient operating point per run (keepopinfo), both injections of the Miller loop in one sweep, a 60 us operating-point transient in the small-signal benches, and a frame with three rotating row lines (11 CPU-minutes against 25). The planted faults aim at single short runs. The run is still over 25 minutes, because each transient operating point costs 25 s for every copy of the buffer, and that item stays open.
+     - One transient operating point per run (keepopinfo), both injections of the Miller loop in one sweep, a 60 us operating-point transient in the small-signal benches, and a frame with three rotating row lines. The Req bank's slow gate drivers, 544 of the buffer's devices, set about three quarters of every simulation, so each bit slice now has minimum inverters (7 devices instead of 17), and a transient operating point of one buffer takes 19 s instead of 48 s. The UGB bench runs its two codes in turn on one buffer, which halves its cost. The planted faults aim at single short runs.
      - the CI wall time printed by ``.ci/run``; ``ci-time`` in pending
    * - D7
      - minor

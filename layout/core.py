@@ -22,12 +22,7 @@ SWITCH_W, SWITCH_L, SWITCH_NG = 40.0, 0.45, 4
 SWITCH_DUMMY_W, SWITCH_DUMMY_NG = 19.2, 2
 DRIVER_W = 0.3
 NMOS_SHORT_L, PMOS_SHORT_L = 0.45, 0.4
-DRIVE_RESISTOR_L = 10.0
-DUMMY_RESISTOR_L = 8.0
-UPPER_RESISTOR_L = 8.0
-DUMMY_UPPER_RESISTOR_L = 7.0
 PULLUP_W, PULLUP_L = 0.4, 10.0
-KEEPER_L = 2.0
 BITS = 32
 
 # Miller capacitor sizes (um)
@@ -411,8 +406,7 @@ def input_stage():
 # Req bank
 
 SLICE = 15.0
-BANK_COLUMNS = {"GATE": 0.45, "DGATE": 1.05, "SCAN": 3.0, "SCANB": 3.6, "VDD": 4.2, "UPPER": 5.4,
-                "DUPPER": 6.0, "VSS": 13.8, "VDD2": 14.4}
+BANK_COLUMNS = {"GATE": 0.45, "DGATE": 1.05, "SCAN": 3.0, "SCANB": 3.6, "VDD": 4.2, "VSS": 13.8, "VDD2": 14.4}
 PITCH = 1.4
 
 # Req bank heights: PMOS rows, substrate taps, NMOS rows, switches, segments
@@ -431,31 +425,18 @@ def bit_slice(sheet, bit, x0, rails):
     def subrow(y, lanes):
         return Row(sheet, {net: y + offset for net, offset in lanes.items()}, tag, rails={"VBP"})
 
-    def join(x, y):
-        # join a stripe to the same stripe of the row below
-        sheet.box("Metal1", x - 0.08, y - PITCH + 0.2, x + 0.08, y + 0.1)
-
-    # pull the SCAN pin up through two long PMOS in series
+    # pull the SCAN pin up through one long PMOS
     y = PMOS_Y
-    row = subrow(y, {"VDD": 0.2, "VBP": -BAR})
-    mos(sheet, row, "pmos", x0 + 2.0, y, PULLUP_W, PULLUP_L, 1, ["VDD", None], "VBP")
-    row.finish(columns)
-    rails["VBP"].add(y - BAR)
-    y += PITCH
-    row = subrow(y, {"SCAN": 0.2, "VBP": -BAR})
-    stripes = mos(sheet, row, "pmos", x0 + 2.0, y, PULLUP_W, PULLUP_L, 1, ["SCAN", None], "VBP")
-    join(stripes[1], y)
+    row = subrow(y, {"SCAN": 0.2, "VDD": 0.2, "VBP": -BAR})
+    mos(sheet, row, "pmos", x0 + 2.0, y, PULLUP_W, PULLUP_L, 1, ["SCAN", "VDD"], "VBP")
     row.finish(columns)
     rails["VBP"].add(y - BAR)
 
-    # draw the current-limited PMOS halves of both gate drivers, the inverter and the keeper
+    # draw the PMOS halves of both gate drivers and of the inverter
     drivers = [
-        (x0 + 2.0, UPPER_RESISTOR_L, ["VDD", "UPPER"], "VSS"),
-        (x0 + 1.2, PMOS_SHORT_L, ["GATE", "UPPER"], "SCAN"),
-        (x0 + 2.0, DUMMY_UPPER_RESISTOR_L, ["VDD", "DUPPER"], "VSS"),
-        (x0 + 1.2, PMOS_SHORT_L, ["DGATE", "DUPPER"], "SCANB"),
+        (x0 + 1.2, PMOS_SHORT_L, ["GATE", "VDD"], "SCAN"),
+        (x0 + 1.2, PMOS_SHORT_L, ["DGATE", "VDD"], "SCANB"),
         (x0 + 4.0, PMOS_SHORT_L, ["SCANB", "VDD2"], "SCAN"),
-        (x0 + 1.5, KEEPER_L, ["DGATE", "VDD"], "GATE"),
     ]
     for x, l, nets, gate in drivers:
         y += PITCH
@@ -463,28 +444,16 @@ def bit_slice(sheet, bit, x0, rails):
         mos(sheet, row, "pmos", x, y, DRIVER_W, l, 1, nets, gate)
         row.finish(columns)
 
-    # draw the NMOS inverter, then each driver's NMOS half with its three series devices
+    # draw the NMOS halves of the inverter and of both gate drivers
     y = NMOS_Y
     row = subrow(y, {"SCANB": 0.15, "VSS": 0.15, "SCAN": -BAR})
     mos(sheet, row, "nmos", x0 + 4.0, y, DRIVER_W, NMOS_SHORT_L, 1, ["SCANB", "VSS"], "SCAN")
     row.finish(columns)
-    for output, control, length in (("GATE", "SCAN", DRIVE_RESISTOR_L), ("DGATE", "SCANB", DUMMY_RESISTOR_L)):
+    for output, control in (("GATE", "SCAN"), ("DGATE", "SCANB")):
         y += PITCH
-        row = subrow(y, {output: 0.15, control: -BAR})
-        mos(sheet, row, "nmos", x0 + 1.17, y, DRIVER_W, NMOS_SHORT_L, 1, [output, None], control)
+        row = subrow(y, {output: 0.15, "VSS": 0.15, control: -BAR})
+        mos(sheet, row, "nmos", x0 + 1.17, y, DRIVER_W, NMOS_SHORT_L, 1, [output, "VSS"], control)
         row.finish(columns)
-        for k in range(3):
-            y += PITCH
-            lanes = {"VDD": -BAR}
-            nets = [None, None]
-            if k == 2:
-                lanes["VSS"] = 0.15
-                nets = [None, "VSS"]
-            row = subrow(y, lanes)
-            stripes = mos(sheet, row, "nmos", x0 + 2.0, y, DRIVER_W, length, 1, nets, "VDD")
-            # step the series chain between the left and right stripes
-            join(stripes[k % 2], y)
-            row.finish(columns)
 
     # place the switch between its half-size dummies, under its segment
     y = SWITCH_Y
@@ -533,7 +502,7 @@ def req_bank():
     tap(sheet, "ntap", left, right, -0.5, "VDD")
     tap(sheet, "ptap", left, right, TAP_LOW, "VSS")
     tap(sheet, "ptap", left, right, TAP_HIGH, "VSS")
-    top_pmos = PMOS_Y + 7 * PITCH + DRIVER_W
+    top_pmos = PMOS_Y + 3 * PITCH + DRIVER_W
     sheet.box("NWell", left - 1.0, -1.5, right + 1.0, top_pmos + 1.0)
     # cover every PMOS row with one pSD area, because the rows' own implants sit closer than pSD.b allows
     sheet.box("pSD", left, PMOS_Y - 0.45, right, top_pmos + 0.45)
@@ -542,13 +511,9 @@ def req_bank():
     for bit in range(BITS):
         bit_slice(sheet, bit, bit * SLICE, rails)
 
-    # run both VBP rails and join them at the left end
-    joint = left + 1.0
+    # run the VBP rail across the bank
     for rail_y in sorted(rails["VBP"]):
         sheet.lane("VBP", left + 0.23, rail_y - LANE / 2, right - 0.23, rail_y + LANE / 2)
-        sheet.square("Via2", joint, rail_y, VIA)
-    low, high = min(rails["VBP"]), max(rails["VBP"])
-    sheet.box("Metal3", joint - LANE / 2, low - LANE / 2, joint + LANE / 2, high + LANE / 2)
 
     # place the segments in one row between dummies, and drop each node to its lane
     body = BODY_Y

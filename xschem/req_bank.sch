@@ -19,14 +19,14 @@ more, or 0.25 pC over 32 bits.} 740 100 0 0 0.2 0.2 {}
 T {rsil at minimum width is 1.0k
 by the kit formula.} -60 420 0 0 0.2 0.2 {}
 T {Gate driver} -40 540 0 0 0.4 0.4 {}
-T {The switching pair is short, so little of its
-channel charge reaches GATE. Long always-on
-devices in series set both gate edges to 50 to
-80 ns and keep every inner node tied to a rail.} 200 760 0 0 0.2 0.2 {}
+T {Minimum inverters drive GATE and DGATE in
+a few ns, and hold both firmly at the rails when a
+row switch kicks the string. The dummy driver
+runs from SCANB, one inverter later, so the two
+charges cancel within about a nanosecond.} 200 760 0 0 0.2 0.2 {}
 T {Pull-up} 760 540 0 0 0.4 0.4 {}
-T {Two 0.4u x 10u in series source 0.1 uA at VBP.
-A single device at the smallest W/L in the model
-range still gives 0.15 uA.} 740 880 0 0 0.2 0.2 {}
+T {0.4u x 10u at VBP sources 0.15 uA, so an
+open SCAN pin reads 1.} 740 880 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -420 -240 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -420 -200 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -400 -160 0 0 {name=p3 lab=VBP}
@@ -91,18 +91,6 @@ m=1
 }
 C {devices/lab_pin.sym} 0 290 0 0 {name=l15 lab=S[32]}
 C {devices/lab_pin.sym} 0 350 0 0 {name=l16 lab=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 640 0 0 {name=MPR[0:31]
-l=8u
-w=0.3u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 610 0 1 {name=l23 lab=VDD}
-C {devices/lab_pin.sym} -20 640 0 0 {name=l24 lab=VSS}
-C {devices/lab_pin.sym} 20 670 0 1 {name=l25 lab=UPPER[0:31]}
-C {devices/lab_pin.sym} 20 640 0 1 {name=l26 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 780 0 0 {name=MP[0:31]
 l=0.4u
 w=0.3u
@@ -111,7 +99,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 750 0 1 {name=l27 lab=UPPER[0:31]}
+C {devices/lab_pin.sym} 20 750 0 1 {name=l27 lab=VDD}
 C {devices/lab_pin.sym} -20 780 0 0 {name=l28 lab=SCAN[0:31]}
 C {devices/lab_pin.sym} 20 810 0 1 {name=l29 lab=GATE[0:31]}
 C {devices/lab_pin.sym} 20 780 0 1 {name=l30 lab=VDD}
@@ -125,45 +113,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 890 0 1 {name=l31 lab=GATE[0:31]}
 C {devices/lab_pin.sym} -20 920 0 0 {name=l32 lab=SCAN[0:31]}
-C {devices/lab_pin.sym} 20 950 0 1 {name=l33 lab=LOWER1[0:31]}
+C {devices/lab_pin.sym} 20 950 0 1 {name=l33 lab=VSS}
 C {devices/lab_pin.sym} 20 920 0 1 {name=l34 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1060 0 0 {name=MNR1[0:31]
-l=10u
-w=0.3u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 1030 0 1 {name=l35 lab=LOWER1[0:31]}
-C {devices/lab_pin.sym} -20 1060 0 0 {name=l36 lab=VDD}
-C {devices/lab_pin.sym} 20 1090 0 1 {name=l37 lab=LOWER2[0:31]}
-C {devices/lab_pin.sym} 20 1060 0 1 {name=l38 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=MNR2[0:31]
-l=10u
-w=0.3u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 1170 0 1 {name=l39 lab=LOWER2[0:31]}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=l40 lab=VDD}
-C {devices/lab_pin.sym} 20 1230 0 1 {name=l41 lab=LOWER3[0:31]}
-C {devices/lab_pin.sym} 20 1200 0 1 {name=l42 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1340 0 0 {name=MNR3[0:31]
-l=10u
-w=0.3u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 1310 0 1 {name=l43 lab=LOWER3[0:31]}
-C {devices/lab_pin.sym} -20 1340 0 0 {name=l44 lab=VDD}
-C {devices/lab_pin.sym} 20 1370 0 1 {name=l45 lab=VSS}
-C {devices/lab_pin.sym} 20 1340 0 1 {name=l46 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 820 640 0 0 {name=MU1[0:31]
+C {sg13g2_pr/sg13_hv_pmos.sym} 820 780 0 0 {name=MU[0:31]
 l=10u
 w=0.4u
 ng=1
@@ -171,19 +123,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 840 610 0 1 {name=l47 lab=VDD}
-C {devices/lab_pin.sym} 800 640 0 0 {name=l48 lab=VBP}
-C {devices/lab_pin.sym} 840 670 0 1 {name=l49 lab=PULL[0:31]}
-C {devices/lab_pin.sym} 840 640 0 1 {name=l50 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 820 780 0 0 {name=MU2[0:31]
-l=10u
-w=0.4u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 840 750 0 1 {name=l51 lab=PULL[0:31]}
+C {devices/lab_pin.sym} 840 750 0 1 {name=l51 lab=VDD}
 C {devices/lab_pin.sym} 800 780 0 0 {name=l52 lab=VBP}
 C {devices/lab_pin.sym} 840 810 0 1 {name=l53 lab=SCAN[0:31]}
 C {devices/lab_pin.sym} 840 780 0 1 {name=l54 lab=VDD}
@@ -205,16 +145,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 T {Minimum inverter, so SCANB
-follows SCAN within a few ns
-and both drivers start together.} 1140 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 640 0 0 {name=MDPR[0:31]
-l=7u
-w=0.3u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
+follows SCAN within a few ns.} 1140 880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 780 0 0 {name=MDP[0:31]
 l=0.4u
 w=0.3u
@@ -231,49 +162,6 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1060 0 0 {name=MDNR1[0:31]
-l=8u
-w=0.3u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1200 0 0 {name=MDNR2[0:31]
-l=8u
-w=0.3u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1340 0 0 {name=MDNR3[0:31]
-l=8u
-w=0.3u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-T {Copy of the switch gate driver on SCANB, so DGATE
-moves against GATE with slow edges of its own. The
-pull-up is 7u long, not 8u, so the dummies are on
-before the switches open. The pull-down devices are
-8u long, not 10u, to make up for the keeper.} 1800 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 640 0 0 {name=MKEEP[0:31]
-l=2u
-w=0.3u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-T {The 0.3u x 2u keeper holds DGATE at VDD while
-GATE is low. Without it a string step lifts DGATE
-above VDD, because the dummy channel couples it to
-the string. It lets go as GATE rises past the switch
-threshold, so the dummies turn off after the
-switches turn on.} 1940 720 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1220 610 0 1 {name=l55 lab=VDD}
 C {devices/lab_pin.sym} 1180 640 0 0 {name=l56 lab=SCAN[0:31]}
 C {devices/lab_pin.sym} 1220 670 0 1 {name=l57 lab=SCANB[0:31]}
@@ -282,31 +170,11 @@ C {devices/lab_pin.sym} 1220 750 0 1 {name=l59 lab=SCANB[0:31]}
 C {devices/lab_pin.sym} 1180 780 0 0 {name=l60 lab=SCAN[0:31]}
 C {devices/lab_pin.sym} 1220 810 0 1 {name=l61 lab=VSS}
 C {devices/lab_pin.sym} 1220 780 0 1 {name=l62 lab=VSS}
-C {devices/lab_pin.sym} 1620 610 0 1 {name=l63 lab=VDD}
-C {devices/lab_pin.sym} 1580 640 0 0 {name=l64 lab=VSS}
-C {devices/lab_pin.sym} 1620 670 0 1 {name=l65 lab=DUPPER[0:31]}
-C {devices/lab_pin.sym} 1620 640 0 1 {name=l66 lab=VDD}
-C {devices/lab_pin.sym} 1620 750 0 1 {name=l67 lab=DUPPER[0:31]}
+C {devices/lab_pin.sym} 1620 750 0 1 {name=l67 lab=VDD}
 C {devices/lab_pin.sym} 1580 780 0 0 {name=l68 lab=SCANB[0:31]}
 C {devices/lab_pin.sym} 1620 810 0 1 {name=l69 lab=DGATE[0:31]}
 C {devices/lab_pin.sym} 1620 780 0 1 {name=l70 lab=VDD}
 C {devices/lab_pin.sym} 1620 890 0 1 {name=l71 lab=DGATE[0:31]}
 C {devices/lab_pin.sym} 1580 920 0 0 {name=l72 lab=SCANB[0:31]}
-C {devices/lab_pin.sym} 1620 950 0 1 {name=l73 lab=DLOWER1[0:31]}
+C {devices/lab_pin.sym} 1620 950 0 1 {name=l73 lab=VSS}
 C {devices/lab_pin.sym} 1620 920 0 1 {name=l74 lab=VSS}
-C {devices/lab_pin.sym} 1620 1030 0 1 {name=l75 lab=DLOWER1[0:31]}
-C {devices/lab_pin.sym} 1580 1060 0 0 {name=l76 lab=VDD}
-C {devices/lab_pin.sym} 1620 1090 0 1 {name=l77 lab=DLOWER2[0:31]}
-C {devices/lab_pin.sym} 1620 1060 0 1 {name=l78 lab=VSS}
-C {devices/lab_pin.sym} 1620 1170 0 1 {name=l79 lab=DLOWER2[0:31]}
-C {devices/lab_pin.sym} 1580 1200 0 0 {name=l80 lab=VDD}
-C {devices/lab_pin.sym} 1620 1230 0 1 {name=l81 lab=DLOWER3[0:31]}
-C {devices/lab_pin.sym} 1620 1200 0 1 {name=l82 lab=VSS}
-C {devices/lab_pin.sym} 1620 1310 0 1 {name=l83 lab=DLOWER3[0:31]}
-C {devices/lab_pin.sym} 1580 1340 0 0 {name=l84 lab=VDD}
-C {devices/lab_pin.sym} 1620 1370 0 1 {name=l85 lab=VSS}
-C {devices/lab_pin.sym} 1620 1340 0 1 {name=l86 lab=VSS}
-C {devices/lab_pin.sym} 2020 610 0 1 {name=l87 lab=VDD}
-C {devices/lab_pin.sym} 1980 640 0 0 {name=l88 lab=GATE[0:31]}
-C {devices/lab_pin.sym} 2020 670 0 1 {name=l89 lab=DGATE[0:31]}
-C {devices/lab_pin.sym} 2020 640 0 1 {name=l90 lab=VDD}

@@ -86,33 +86,33 @@ The input stage, the Req bank and Cc are drawn by `layout/core.py` from the kit'
 
 ## Results
 
-The figures below are the worst of each row over tt, ss_cold and ff_hot from `signoff run signoff/arkdamp.toml` on 2026-12-23, on the circuit of this revision. In that run the input stage, the Req bank and Cc were simulated from their extraction and the other four cells from their schematics. signoff calls such a mixed netlist "schematic" in its own table. The whole table, with every value, is in `build/signoff/arkdamp/spec/` after `make check`.
+The figures below are the worst of each row over tt, ss_cold and ff_hot from `signoff run signoff/arkdamp.toml` on 2026-12-23, on the circuit of this revision. In that run the input stage, the Req bank and Cc were simulated from their extraction and the other four cells from their schematics. signoff calls such a mixed netlist "schematic" in its own table. The UGB bench was changed after that run to take its two codes in turn on one buffer instead of two buffers side by side; at tt it gives the same ratio within 0.01. The whole table, with every value, is in `build/signoff/arkdamp/spec/` after `make check`.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| `phase_margin` | at least 45 deg | 65.145 deg | ff_hot cload=8.4e-09 iload=0.0001 vref=1.5 | met |
-| `miller_loop_phase_margin` | at least 45 deg | 52.702 deg | ss_cold cload=4.2e-09 iload=0.005 vref=1.5 | met |
-| `phase_margin_60` | at least 60 deg | 74.565 deg | tt cload=8.4e-09 iload=0.0001 vref=1.5 | met (stretch) |
-| `ugb_ratio` | at least 4 | 7.1265 | ff_hot vref=1.5 | met |
-| `offset` | at least -10, at most 10 mV | 8.0129 mV | tt vref=1.5, 3sigma of 30 samples | met |
-| `load_regulation` | at most 5 mV | 1.273 mV | ss_cold vref=1.5 | met |
-| `undershoot` | at most 300 mV | 251.54 mV | ff_hot vref=1.5 | met |
+| `phase_margin` | at least 45 deg | 65.14 deg | ff_hot cload=8.4e-09 iload=0.0001 vref=1.5 | met |
+| `miller_loop_phase_margin` | at least 45 deg | 52.57 deg | ss_cold cload=4.2e-09 iload=0.005 vref=1.5 | met |
+| `phase_margin_60` | at least 60 deg | 74.564 deg | tt cload=8.4e-09 iload=0.0001 vref=1.5 | met (stretch) |
+| `ugb_ratio` | at least 4 | 7.1382 | ff_hot vref=1.5 | met |
+| `offset` | at least -10, at most 10 mV | 7.9869 mV | tt vref=1.5, 3sigma of 30 samples | met |
+| `load_regulation` | at most 5 mV | 1.272 mV | ss_cold vref=1.5 | met |
+| `undershoot` | at most 300 mV | 251.47 mV | ff_hot vref=1.5 | met |
 | `settling` | at most 20 us | 18.735 us | ss_cold vref=2.7 | met |
-| `quiescent_current` | at most 350 uA | 318.04 uA | tt | met |
-| `scan` | at most 10 mV | 7.1342 mV | ss_cold | met |
-| `frame` | at most 10 mV | 1.6903 mV | tt | met |
+| `quiescent_current` | at most 350 uA | 319.58 uA | tt | met |
+| `scan` | at most 10 mV | 7.3772 mV | ss_cold | met |
+| `frame` | at most 10 mV | 1.687 mV | tt | met |
 | `model_phase_margin` | at most 6 deg | not built | - | not measured |
-| `noise` | at most 100 uV | 119.06 uV | ff_hot vref=1.5 | missed (stretch) |
-| `offset_systematic` | at least -10, at most 10 mV | -0.20774 mV | ff_hot vref=1.5 | met |
+| `noise` | at most 100 uV | 119.12 uV | ff_hot vref=1.5 | missed (stretch) |
+| `offset_systematic` | at least -10, at most 10 mV | -0.20828 mV | ff_hot vref=1.5 | met |
 | `dark_phase_margin` | at least 45 deg | 108.63 deg | ss_cold cload=2e-11 code=32 iload=0 vref=1.5 | met |
-| `dark_miller_loop_phase_margin` | at least 45 deg | 56.791 deg | ff_hot cload=2e-11 code=32 iload=0 vref=1.5 | met |
-| `code_change_excursion` | at most 300 mV | 36.957 mV | ff_hot | met |
-| `turn_on_error` | at most 10 mV | 128.37 mV | ss_cold | missed |
-| `undriven_scan` | at most 10 mV | 7.214 mV | ss_cold undriven=1 | met |
-| `startup_time` | at most 60 us | 42.242 us | ss_cold ramp=0.0001 vref=2.7 | met |
-| `startup_excursion` | at most 300 mV | 293.98 mV | ff_hot ramp=0.0001 vref=2.7 | met |
+| `dark_miller_loop_phase_margin` | at least 45 deg | 56.169 deg | ff_hot cload=2e-11 code=32 iload=0 vref=1.5 | met |
+| `code_change_excursion` | at most 300 mV | 41.56 mV | ff_hot | met |
+| `turn_on_error` | at most 10 mV | 111.35 mV | ss_cold | missed |
+| `undriven_scan` | at most 10 mV | 7.2132 mV | ss_cold undriven=1 | met |
+| `startup_time` | at most 60 us | 42.273 us | ss_cold ramp=0.0001 vref=2.7 | met |
+| `startup_excursion` | at most 300 mV | 294.49 mV | ff_hot ramp=0.0001 vref=2.7 | met |
 | `frame_code_rule` | at most 0 | 0 | tt | met |
-| `device_voltage` | at most 3.6 V | 3.7277 V | ff_hot held=1 | missed |
+| `device_voltage` | at most 3.6 V | 3.6255 V | ff_hot held=1 | missed |
 
 The rows still missed are listed in `signoff/pending` with their reasons, and the design notes give their causes. The crossings of the specification's ranges that CI does not run are recorded in `runs/crossings.md`.
 

@@ -83,11 +83,26 @@ With dark rows held, the frame read 28.6 mV at the end of the slot where VREF ra
 
 ## Device voltage at a row select (open)
 
-The stress bench now takes the largest voltage between two terminals of any one device instead of the widest spread between any two nodes. At ff_hot it reads 3.68 V with dark rows floating and 3.73 V with them held, against 3.6 V. The worst devices are the Req bank's gate drivers. When a row switch closes onto a held line at VSS, the 2.7 V rail falls by 1.36 V in 15 ns. Y and the string nodes follow it by 0.55 V, and the gate capacitance of the switches and their dummies pulls the dummy gates 0.14 V below VSS and, on the way back, the switch gates 85 mV above VDD. Those gate nodes are driven through long series devices, which slow their edges so that the switches and dummies move together, and which cannot hold them during a 15 ns kick. The keeper beside each dummy driver holds a dummy gate only at VDD, so it does not act on this kick. The row stays open in the pending list.
+The stress bench takes the largest voltage between two terminals of any one device. With the slow gate drivers it read 3.68 V with dark rows floating and 3.73 V with them held at ff_hot, against 3.6 V. When a row switch closes onto a held line at VSS, the 2.7 V rail falls by 1.36 V in 15 ns, Y and the string nodes follow it by 0.55 V, and the gate capacitance of the switches and their dummies pulled the dummy gates 0.14 V below VSS and the switch gates 85 mV above VDD, because the long series devices of those drivers could not hold them.
+
+Four driver variants were run in the stress bench at ff_hot, on the schematic:
+
+| Gate drivers | Worst device voltage | Worst device |
+|---|---|---|
+| one inverter a node, PMOS 0.3/3, NMOS 0.3/10 | 3.82 V | dummy driver PMOS, DGATE 0.22 V below VSS |
+| minimum inverters, 0.3/0.4 and 0.3/0.45 | 3.63 V | switch gate 33 mV above VDD at the 32 to 0 code change |
+| minimum inverters, switch pull-up 1/0.4 | 3.69 V | dummy gate 87 mV above VDD, kicked by the faster switch edge |
+| minimum inverters, switch pull-up 0.3/1 | 3.72 V | switch gate above VDD, held less firmly |
+
+The minimum inverters are kept. A stiffer driver on one gate speeds its edge and kicks the other gate further, so any driver leaves a few tens of millivolts past the rails at the instant of a full code change, and at ff_hot the rails are the 3.6 V bound itself. The row stays open in the pending list with 3.63 V.
+
+## Slow gate drivers set the simulation time
+
+Each bit slice drove its switch and its dummies through current-starved inverters with long series devices, 17 devices a slice and 544 in the bank, which gave 50 to 80 ns edges. Stripping those drivers from a copy of the pm deck (tt, 8.4 nF, 5 mA) cut its 60 us operating-point transient from 37 s to 10 s at the same iteration count, so the drivers set about three quarters of the simulation time of every bench. The slices now use three minimum inverters (SCANB, GATE and DGATE) and one pull-up device, 7 devices a slice, and the same transient takes 19 s against 48 s before. A first version kept slow edges through single long devices (PMOS 0.3/3, NMOS 0.3/10). With fast edges the switch and dummy charges cancel within about a nanosecond, before the loop can answer. At tt on the schematic the code-change excursion is 23 mV against 55 mV with the slow single devices. Over the three corners with the extracted core (`signoff run signoff/arkdamp.toml`, 2026-12-23) the row change stays about where the long series drivers had it: code-change excursion 18 to 42 mV (37 mV worst before), error at LED turn-on 67 to 111 mV with dark rows floating (58 to 128 mV before) and 20 to 45 mV with them held (18 to 41 mV), and the scan row 7.4 mV worst (7.1 mV). The SCAN pull-up is now one 0.4/10 device, which sources 0.15 uA instead of 0.1 uA and adds 1.5 uA to the quiescent current (319.6 uA).
 
 ## Operating point still needs the transient
 
-Newton from zero fails at every small-signal bench. It also failed, through gmin and source stepping, with a nodeset on all 748 circuit nodes taken from a converged operating point of the same deck (pm at tt, 8.4 nF, 5 mA, VREF 2.7 V), so the benches keep the transient operating point, which signoff notes on each. Its cost is set by the devices: a timestep takes about 26 ms, 913 PSP devices are evaluated at each Newton step, and 673 of them sit in the Req bank's 32 bit slices. KLU was no faster than the default solver (53.5 s against 55.8 s for a 50 us transient). The small-signal benches now stop that transient at 60 us instead of 100 us, after the power-on hold has let go and the rail has settled, which saves about a quarter of each run. A looser reltol of 1e-3, or trtol 30, would save more but makes the transient fail with too small a timestep at tt at 20 pF. The offset bench runs the same 60 us, because its figure is the operating point itself, and at 50 us it read 31 uV off its value at 100 us (tt, VREF 1.5 V).
+Newton from zero fails at every small-signal bench. It also failed, through gmin and source stepping, with a nodeset on all 748 circuit nodes taken from a converged operating point of the same deck (pm at tt, 8.4 nF, 5 mA, VREF 2.7 V), so the benches keep the transient operating point, which signoff notes on each. Its cost is set by the devices evaluated at each Newton step, most of them in the Req bank's 32 bit slices (see the gate drivers above). KLU was no faster than the default solver (53.5 s against 55.8 s for a 50 us transient). The small-signal benches now stop that transient at 60 us instead of 100 us, after the power-on hold has let go and the rail has settled, which saves about a quarter of each run. A looser reltol of 1e-3, or trtol 30, would save more but makes the transient fail with too small a timestep at tt at 20 pF. The offset bench runs the same 60 us, because its figure is the operating point itself, and at 50 us it read 31 uV off its value at 100 us (tt, VREF 1.5 V).
 
 ## Output noise above the stretch row
 
