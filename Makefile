@@ -59,6 +59,10 @@ layout:
 layout-png: layout
 	klayout -zz -r layout/png.py
 
+# run the model bench at each corner and sweep the model over every code and LED count
+model-sweep: netlist layout venv
+	$(PYTHON) -m model.sweep
+
 # run the shortest bench of each block once at the corner crossings and record it
 crossings: netlist layout
 	signoff/crossings/record.sh

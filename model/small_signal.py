@@ -229,26 +229,31 @@ def build(p, code, miller_open=False):
     return net
 
 
-def _solve(net, s, inputs, drive):
-    """Node voltages for driven ref and fb and an extra current vector."""
+def _solve_sweep(net, freqs, inputs, drive):
+    """Node voltages at every frequency at once, one row a frequency."""
     driven = [net.index["ref"], net.index["fb"]]
     free = [i for i in range(len(NODES)) if i not in driven]
-    y = net.g + s * net.c
+    s = 2j * np.pi * np.asarray(freqs, dtype=float)[:, None, None]
     known = np.array([inputs.get("ref", 0.0), inputs.get("fb", 0.0)], dtype=complex)
-    rhs = drive[free] - y[np.ix_(free, driven)] @ known
-    solution = np.linalg.solve(y[np.ix_(free, free)], rhs)
-    voltages = np.zeros(len(NODES), dtype=complex)
-    voltages[free] = solution
-    voltages[driven] = known
+
+    # move the driven nodes to the right-hand side
+    g_free = net.g[np.ix_(free, free)]
+    c_free = net.c[np.ix_(free, free)]
+    rhs = (drive[free] - net.g[np.ix_(free, driven)] @ known)[None, :]
+    rhs = rhs - s[:, :, 0] * (net.c[np.ix_(free, driven)] @ known)[None, :]
+    solution = np.linalg.solve(g_free + s * c_free, rhs[:, :, None])[:, :, 0]
+
+    voltages = np.zeros((s.shape[0], len(NODES)), dtype=complex)
+    voltages[:, free] = solution
+    voltages[:, driven] = known
     return voltages
 
 
 def outer_loop_gain(p, code, freqs):
     """Loop gain with the outer loop opened at FB: -v(out)/v(fb)."""
     net = build(p, code)
-    out = net.index["out"]
     zero = np.zeros(len(NODES), dtype=complex)
-    return np.array([-_solve(net, 2j * np.pi * f, {"fb": 1.0}, zero)[out] for f in freqs])
+    return -_solve_sweep(net, freqs, {"fb": 1.0}, zero)[:, net.index["out"]]
 
 
 def miller_loop_gain(p, code, freqs):
@@ -259,16 +264,30 @@ def miller_loop_gain(p, code, freqs):
     right-half-plane poles and its phase margin says nothing about stability.
     """
     net = build(p, code, miller_open=True)
-    fr = net.index["fr"]
-    dn = net.index["dn"]
-    gains = []
-    for f in freqs:
-        drive = np.zeros(len(NODES), dtype=complex)
-        drive[fr] = -1.0
-        voltages = _solve(net, 2j * np.pi * f, {}, drive)
-        returned = p.k * p.gm_sink * voltages[dn]
-        gains.append(-returned)
-    return np.array(gains)
+    drive = np.zeros(len(NODES), dtype=complex)
+    drive[net.index["fr"]] = -1.0
+    voltages = _solve_sweep(net, freqs, {}, drive)
+    return -p.k * p.gm_sink * voltages[:, net.index["dn"]]
+
+
+def closed_loop_gain(p, code, freqs):
+    """Transfer from REF to OUT with FB tied to OUT."""
+    net = build(p, code)
+    fb = net.index["fb"]
+    out = net.index["out"]
+    ref = net.index["ref"]
+    keep = [i for i in range(len(NODES)) if i not in (fb, ref)]
+    s = 2j * np.pi * np.asarray(freqs, dtype=float)[:, None, None]
+
+    # fold the FB column into OUT, then drive REF with 1 V
+    g = net.g.copy()
+    c = net.c.copy()
+    g[:, out] += g[:, fb]
+    c[:, out] += c[:, fb]
+    y = g[np.ix_(keep, keep)] + s * c[np.ix_(keep, keep)]
+    rhs = -(g[keep, ref][None, :] + s[:, :, 0] * c[keep, ref][None, :])
+    solution = np.linalg.solve(y, rhs[:, :, None])[:, :, 0]
+    return solution[:, keep.index(out)]
 
 
 def miller_admittance(p, code, freqs):
