@@ -7,7 +7,7 @@ PYTHON := $(VENV)/bin/python
 NETLISTS := $(CELLS:%=build/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlist sim check test venv model-sweep crossings clean layout layout-png
+.PHONY: all netlist sim check test venv model-sweep crossings clean layout layout-png plots
 
 all: netlist
 
@@ -62,3 +62,11 @@ layout-png: layout
 # run the shortest bench of each block once at the corner crossings and record it
 crossings: netlist layout
 	signoff/crossings/record.sh
+
+# run pm, step and scan at typical and draw the datasheet's plots into doc/
+# signoff sim exits 1 on a missed row (turn_on_error is one), so its status is
+# printed and doc/plots.py judges the run from its table and waveforms
+plots: netlist layout venv
+	signoff sim signoff/arkdamp.toml pm step scan --corner tt -j 2 --out build/plots || \
+	  echo "plots: signoff sim exited $$?, see build/plots/spec/table.md"
+	$(PYTHON) doc/plots.py build/plots

@@ -311,5 +311,7 @@ else
   let undriven_error_mv = worst_end*1000
   echo "undriven_error_mv = $&undriven_error_mv"
 end
+wrdata scan_last.txt v(OUT) v(VREF)
+wrdata scan_first.txt tran1.v(OUT) tran1.v(VREF)
 .endc
 .end

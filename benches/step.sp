@@ -57,5 +57,6 @@ let swing_down = (miller_rest - miller_low)*1e6
 let swing_up = (miller_high - miller_rest)*1e6
 echo "miller_swing_down_ua = $&swing_down"
 echo "miller_swing_up_ua = $&swing_up"
+wrdata step.txt v(OUT) v(VREF) i(vmiller)
 .endc
 .end
