@@ -48,12 +48,16 @@ def say(message):
 
 
 def commit():
+    """The commit, and whether the circuit or benches differ from it."""
+    circuit = ["xschem", "spice", "benches", "layout", "model", "signoff", "doc/plots.py"]
     try:
-        found = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
-                               capture_output=True, text=True, check=True)
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                              capture_output=True, text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--", *circuit], cwd=ROOT,
+                                 capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "unknown commit"
-    return "commit " + found.stdout.strip()
+    return f"commit {head}" + (" with local changes to the circuit or benches" if changed else "")
 
 
 def read_columns(path, count):

@@ -47,6 +47,12 @@ The top cell's SPICE port order is `VDD VSS VREF FB OUT IBIAS SCAN0 ... SCAN31`.
 
 SCAN only drives switch gates through inverters. A weak pull-up on every bit makes an undriven word read code 32, which is stable at every load. The IP has no logic: nothing is clocked or stored, so there is no logic testbench, no digital flow and no logic fault.
 
+## Logic and datasheet
+
+Arkdamp has no logic. SCAN only drives switch gates through inverters, and nothing is clocked or stored, so there is no logic testbench, no OpenROAD flow and no logic fault.
+
+The datasheet, [doc/datasheet.md](doc/datasheet.md), is the user guide for the buffer. It gives the pins, the SCAN timing, the results and the curves, and what changed from the original 0.15 um BCD design. `make plots` runs the benches behind its curves at typical and draws them.
+
 ## Start-up
 
 Apply VREF before or with VDD, and IBIAS with or after VDD. A power-on hold keeps the rail at VSS, and so the LEDs dark, until VDD and IBIAS have both been up for about 20 us. The rail is then within 10 mV of VREF at most 60 us after IBIAS arrives, with VDD ramps from 1 us to 100 us and SCAN left open, and it never rises more than 300 mV above VREF on the way. Drive SCAN whenever the row controller is ready, since an undriven word reads code 32.
