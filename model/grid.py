@@ -249,7 +249,10 @@ def output_stage(output_table, iload, vref):
     x_axis = np.sqrt(currents)
     x = math.sqrt(min(max(iload, currents[0]), currents[-1]))
     result = {}
-    for key in ("gm3p", "gm3n", "g_out"):
+    keys = ["gm3p", "gm3n", "g_out"]
+    if all("c_out" in row for row in output_table):
+        keys.append("c_out")
+    for key in keys:
         by_vref = [along([cell[(current, level)][key] for current in currents], x_axis, x)
                    for level in vrefs]
         result[key] = along(by_vref, vrefs, vref)
@@ -257,8 +260,10 @@ def output_stage(output_table, iload, vref):
 
 
 def loaded(parameters, output_table, cload, iload, vref):
+    # the output stage's own capacitance at OUT, where the table has it, adds to the load
     stage = output_stage(output_table, iload, vref)
-    return with_load(parameters, cload, stage["gm3p"], stage["gm3n"], stage["g_out"])
+    total = cload + stage.get("c_out", 0.0)
+    return with_load(parameters, total, stage["gm3p"], stage["gm3n"], stage["g_out"])
 
 
 # Loop figures

@@ -23,7 +23,7 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 VREFS = (1.5, 2.7)
 PM_LIMIT = 45.0
 MAP_CORNER = "tt"
-BENCH = "signoff sim signoff/arkdamp.toml model --corner {corner} -j 2 --out build/model-sweep/{corner}"
+BENCH = "signoff sim signoff/model/model.toml model --corner {corner} -j 2 --out build/model-sweep/{corner}"
 COLUMNS = ("corner", "vref", "code", "leds", "cload_f", "iload_a", "map_code", "allowed",
            "ugb_hz", "pm_deg", "miller_pm_deg", "noise_uvrms", "noise_largest",
            "offset_sigma_mv", "error")

@@ -83,35 +83,35 @@ The corners of sign-off are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, worst-case 
 
 ## Results
 
-The table repeats the README's results. Every figure comes from one run, `signoff run signoff/arkdamp.toml` of 2026-12-23, and is the worst of its row over tt, ss_cold and ff_hot. In that run the input stage, the Req bank and Cc were simulated from their extraction and the other four cells from their schematics (signoff's own table calls this mixed netlist "schematic"). No figure below comes from the model.
+The table repeats the README's results. Every figure comes from one run, `signoff run signoff/arkdamp.toml` of 2026-12-23, and is the worst of its row over tt, ss_cold and ff_hot. In that run the input stage, the Req bank and Cc were simulated from their extraction and the other four cells from their schematics (signoff's own table calls this mixed netlist "schematic"). No figure below comes from the model. The UGB bench was changed after that run to take its two codes in turn on one buffer; at tt it gives the same ratio within 0.01.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| `phase_margin` | at least 45 deg | 65.145 deg | ff_hot cload=8.4e-09 iload=0.0001 vref=1.5 | met |
-| `miller_loop_phase_margin` | at least 45 deg | 52.702 deg | ss_cold cload=4.2e-09 iload=0.005 vref=1.5 | met |
-| `phase_margin_60` | at least 60 deg | 74.565 deg | tt cload=8.4e-09 iload=0.0001 vref=1.5 | met (stretch) |
-| `ugb_ratio` | at least 4 | 7.1265 | ff_hot vref=1.5 | met |
-| `offset` | at least -10, at most 10 mV | 8.0129 mV | tt vref=1.5, 3sigma of 30 samples | met |
-| `load_regulation` | at most 5 mV | 1.273 mV | ss_cold vref=1.5 | met |
-| `undershoot` | at most 300 mV | 251.54 mV | ff_hot vref=1.5 | met |
+| `phase_margin` | at least 45 deg | 65.14 deg | ff_hot cload=8.4e-09 iload=0.0001 vref=1.5 | met |
+| `miller_loop_phase_margin` | at least 45 deg | 52.57 deg | ss_cold cload=4.2e-09 iload=0.005 vref=1.5 | met |
+| `phase_margin_60` | at least 60 deg | 74.564 deg | tt cload=8.4e-09 iload=0.0001 vref=1.5 | met (stretch) |
+| `ugb_ratio` | at least 4 | 7.1382 | ff_hot vref=1.5 | met |
+| `offset` | at least -10, at most 10 mV | 7.9869 mV | tt vref=1.5, 3sigma of 30 samples | met |
+| `load_regulation` | at most 5 mV | 1.272 mV | ss_cold vref=1.5 | met |
+| `undershoot` | at most 300 mV | 251.47 mV | ff_hot vref=1.5 | met |
 | `settling` | at most 20 us | 18.735 us | ss_cold vref=2.7 | met |
-| `quiescent_current` | at most 350 uA | 318.04 uA | tt | met |
-| `scan` | at most 10 mV | 7.1342 mV | ss_cold | met |
-| `frame` | at most 10 mV | 1.6903 mV | tt | met |
+| `quiescent_current` | at most 350 uA | 319.58 uA | tt | met |
+| `scan` | at most 10 mV | 7.3772 mV | ss_cold | met |
+| `frame` | at most 10 mV | 1.687 mV | tt | met |
 | `model_phase_margin` | at most 6 deg | not built | - | not measured |
-| `noise` | at most 100 uV | 119.06 uV | ff_hot vref=1.5 | missed (stretch) |
-| `offset_systematic` | at least -10, at most 10 mV | -0.20774 mV | ff_hot vref=1.5 | met |
+| `noise` | at most 100 uV | 119.12 uV | ff_hot vref=1.5 | missed (stretch) |
+| `offset_systematic` | at least -10, at most 10 mV | -0.20828 mV | ff_hot vref=1.5 | met |
 | `dark_phase_margin` | at least 45 deg | 108.63 deg | ss_cold cload=2e-11 code=32 iload=0 vref=1.5 | met |
-| `dark_miller_loop_phase_margin` | at least 45 deg | 56.791 deg | ff_hot cload=2e-11 code=32 iload=0 vref=1.5 | met |
-| `code_change_excursion` | at most 300 mV | 36.957 mV | ff_hot | met |
-| `turn_on_error` | at most 10 mV | 128.37 mV | ss_cold | missed |
-| `undriven_scan` | at most 10 mV | 7.214 mV | ss_cold undriven=1 | met |
-| `startup_time` | at most 60 us | 42.242 us | ss_cold ramp=0.0001 vref=2.7 | met |
-| `startup_excursion` | at most 300 mV | 293.98 mV | ff_hot ramp=0.0001 vref=2.7 | met |
+| `dark_miller_loop_phase_margin` | at least 45 deg | 56.169 deg | ff_hot cload=2e-11 code=32 iload=0 vref=1.5 | met |
+| `code_change_excursion` | at most 300 mV | 41.56 mV | ff_hot | met |
+| `turn_on_error` | at most 10 mV | 111.35 mV | ss_cold | missed |
+| `undriven_scan` | at most 10 mV | 7.2132 mV | ss_cold undriven=1 | met |
+| `startup_time` | at most 60 us | 42.273 us | ss_cold ramp=0.0001 vref=2.7 | met |
+| `startup_excursion` | at most 300 mV | 294.49 mV | ff_hot ramp=0.0001 vref=2.7 | met |
 | `frame_code_rule` | at most 0 | 0 | tt | met |
-| `device_voltage` | at most 3.6 V | 3.7277 V | ff_hot held=1 | missed |
+| `device_voltage` | at most 3.6 V | 3.6255 V | ff_hot held=1 | missed |
 
-Three rows are missed. The rail is 18 to 128 mV off VREF when a row's LEDs turn on (`turn_on_error`), because a row change rails N1 and the damper gates then take 2 to 3 us to return to their bias. A row switch closing onto a held line kicks the Req bank's gate nodes 0.14 V past the rails at ff_hot (`device_voltage`). The output noise at ff_hot is above the stretch row. These rows, the model rows and the settling of 21.7 us at ss, 105 C and 3.0 V with VREF 2.7 V (a crossing outside sign-off) stand in `signoff/pending`, and the design notes give their causes.
+Three rows are missed. The rail is 20 to 111 mV off VREF when a row's LEDs turn on (`turn_on_error`), because a row change rails N1 and the damper gates then take 2 to 3 us to return to their bias. A full code change kicks a switch gate of the Req bank 20 to 33 mV above VDD, which at ff_hot is the 3.6 V bound itself (`device_voltage`, 3.63 V, recorded as out of reach after three driver variants). The output noise at ff_hot is above the stretch row. These rows, the model rows and the settling of 21.7 us at ss, 105 C and 3.0 V with VREF 2.7 V (a crossing outside sign-off) stand in `signoff/pending`, and the design notes give their causes.
 
 ## Curves
 
@@ -119,14 +119,14 @@ The curves below come from `make plots`, which runs `signoff sim signoff/arkdamp
 
 | Row | Limit | Value at tt | Where | Status |
 |---|---|---|---|---|
-| `phase_margin` | at least 45 deg | 74.565 deg (74.565 to 106.36 over 12 points) | cload=8.4e-09 iload=0.0001 vref=1.5 | met |
+| `phase_margin` | at least 45 deg | 74.564 deg (74.564 to 106.36 over 12 points) | cload=8.4e-09 iload=0.0001 vref=1.5 | met |
 | `dark_phase_margin` | at least 45 deg | 111.38 deg | cload=2e-11 code=32 iload=0 vref=1.5 | met |
-| `undershoot` | at most 300 mV | 241.82 mV | vref=1.5 | met |
-| `settling` | at most 20 us | 14.487 us | vref=1.5 | met |
-| `scan` | at most 10 mV | 3.7573 mV | | met |
-| `code_change_excursion` | at most 300 mV | 26.077 mV | | met |
-| `turn_on_error` | at most 10 mV | 58.293 mV | | missed |
-| `undriven_scan` | at most 10 mV | 3.824 mV | undriven=1 | met |
+| `undershoot` | at most 300 mV | 241.75 mV | vref=1.5 | met |
+| `settling` | at most 20 us | 14.486 us | vref=1.5 | met |
+| `scan` | at most 10 mV | 3.8697 mV | | met |
+| `code_change_excursion` | at most 300 mV | 27.71 mV | | met |
+| `turn_on_error` | at most 10 mV | 67.331 mV | | missed |
+| `undriven_scan` | at most 10 mV | 3.8231 mV | undriven=1 | met |
 
 ### Outer loop gain
 
@@ -144,7 +144,7 @@ The load steps from 0.1 to 5 mA with 100 ns edges at 100 us and back at 140 us (
 
 ![Rail over six scanned rows and one row change, tt, VREF 1.5 V (make plots, signoff sim scan at tt, extracted core)](row_change.png)
 
-The six-row bench (benches/scan.sp) powers up the buffer into a panel of 32 rows and 48 columns and scans rows of 0, 12, 48, 24, 6 and 0 LEDs with the sequence of the matrix table, once with dark rows held and once with them floating. The upper panel is the whole run. The lower one follows the change from the row of 12 LEDs to the full row. The rail rises as the sinks stop, dips by about 0.5 V when the next row's line is switched onto it at 1.5 us, and is back near VREF when the code rises at 3.0 us. At the LED turn-ons of this run the rail is still up to 18 mV (held) and 58 mV (floating) off, which is the missed `turn_on_error` row. The turn-on itself dips the rail by up to 151 mV (held) and 405 mV (floating), and the rail is back within 10 mV at every lit row's end. Note also the power-up in the upper panel: with dark rows floating the rail rings at about 1.7 MHz and up to 150 mV for about 5 us after the power-on hold lets go, which stays within the start-up excursion limit of 300 mV.
+The six-row bench (benches/scan.sp) powers up the buffer into a panel of 32 rows and 48 columns and scans rows of 0, 12, 48, 24, 6 and 0 LEDs with the sequence of the matrix table, once with dark rows held and once with them floating. The upper panel is the whole run. The lower one follows the change from the row of 12 LEDs to the full row. The rail rises as the sinks stop, dips by about 0.5 V when the next row's line is switched onto it at 1.5 us, and is back near VREF when the code rises at 3.0 us. At the LED turn-ons of this run the rail is still up to 27 mV (held) and 67 mV (floating) off, which is the missed `turn_on_error` row. The turn-on itself dips the rail by up to 145 mV (held) and 403 mV (floating), and the rail is back within 10 mV at every lit row's end. Note also the power-up in the upper panel: with dark rows floating the rail rings at about 1.7 MHz and up to 150 mV for about 5 us after the power-on hold lets go, which stays within the start-up excursion limit of 300 mV.
 
 ### Model phase margin over code and LED count
 
@@ -175,7 +175,7 @@ R0 to R31 are rppd, each 1 um wide and 12.5 um long (xschem/req_bank.sch). The h
 
 Ra is rsil, 0.5 um wide and 71.55 um long, 1.0 kOhm by the kit's formula (xschem/req_bank.sch). The specification asks for rppd and rsil, and neither the schematic nor the design notes record a further reason for placing rsil at Ra. Its large temperature coefficient matters only at the lowest codes. At code 0, Req is Ra plus 32 closed switches of 40 to 47 Ohm each (xschem/req_bank.sch), between 2.2 and 2.5 kOhm at 27 C, so Ra's swing over temperature moves Req(0) by about 10%, at the load points where the margin is widest (about 98 deg at 20 pF at typical in the curves' run). At code 32, Req is near 106 kOhm and Ra moves it by less than 0.5%. Ra adds 23.5 uVrms of output noise at code 0 (design notes, "Output noise above the stretch row").
 
-The article places a MOS switch across each of R0 to R31 and neglects its on-resistance (Section III). Here the switch is an NMOS of 40 um in four fingers with 40 to 47 Ohm over the corners. The 32 closed switches make more than half of Req at code 0, so the design counts them in Req(0). Dummies of about half the switch's width (19.2 um on each side) driven by a copy of the switch's slow gate driver take back the switch channel charge at a code change (design notes, "Code change kicked the rail by 1.75 V").
+The article places a MOS switch across each of R0 to R31 and neglects its on-resistance (Section III). Here the switch is an NMOS of 40 um in four fingers with 40 to 47 Ohm over the corners. The 32 closed switches make more than half of Req at code 0, so the design counts them in Req(0). Dummies of about half the switch's width (19.2 um on each side) driven by a minimum inverter from the inverted bit take back the switch channel charge at a code change, within about a nanosecond of the switch's own edge (design notes, "Slow gate drivers set the simulation time").
 
 ### Cc
 
