@@ -31,7 +31,7 @@ The plan was reviewed twice by readers who had only the specification and the pl
      - serious
      - Req(0) left out 32 closed switches, and a PMOS buffer left the switches off at ss, -40 C.
      - NMOS common-gate buffer with X near 0.7 V, switches 40/0.45 (40 to 47 Ohm over corners), switch resistance counted in Req(0).
-     - row ``ugb_ratio`` at ss_cold; the model bench's Req-bank run is not built yet (listed in pending)
+     - row ``ugb_ratio`` at ss_cold; the model bench fits Ra, Ri and the switch resistance from the Req bank at codes 0 and 32 (run at tt, not yet in CI, listed in pending)
    * - R5
      - serious
      - A 32 to 0 code change pushes several pC of switch charge through the buffer into N1 and kicks the rail.
@@ -56,12 +56,12 @@ The plan was reviewed twice by readers who had only the specification and the pl
      - minor
      - An undriven SCAN word leaves Req undefined and draws crowbar current.
      - A weak pull-up on every SCAN pin reads code 32; the code rises before the LEDs turn on and falls after they turn off.
-     - own row ``undriven_scan``; the datasheet statement is not written yet (listed in pending)
+     - own row ``undriven_scan``; the datasheet's pin section states that an undriven word reads code 32
    * - R10
      - minor
      - The zero formula counted Ra twice and used the sensing gm where the buffer's 1/gm belongs.
      - Z_IN = (1 + s Cc (Req + 1/gm_cb))/(s C_DMC), Req with Ra and the switches.
-     - model tests of the zero and of the network against the closed form; row ``model_phase_margin`` is not built yet
+     - model tests of the zero and of the network against the closed form; row ``model_phase_margin`` from the model bench, 5.15 deg at tt, not yet in CI (listed in pending)
    * - R11
      - minor
      - Signed figures fail a lone max, and slewing at code 32 is slow at power-up and on a reference change.
@@ -76,7 +76,7 @@ The plan was reviewed twice by readers who had only the specification and the pl
      - minor
      - The noise estimate left out the folding sources and the Miller network.
      - Noise is taken from .noise over the whole buffer.
-     - stretch row ``noise``; the model's noise code is not built yet
+     - stretch row ``noise``; the model's noise integral has its own tests (tests/test_model_offset_noise.py)
    * - R14
      - note
      - The CI time count left out several short runs.
@@ -101,7 +101,7 @@ The plan was reviewed twice by readers who had only the specification and the pl
      - serious
      - Model agreement could pass at 1.5 V alone, where the output PMOS stays saturated.
      - The model bench must cover all six load points at both VREF values in each corner, with Gm3 and the output conductance taken against load current and VREF.
-     - not built yet (listed in pending)
+     - the model bench runs the twelve points with the output table at 0.1, 1 and 5 mA and both VREF values; run at tt only, not yet in CI (listed in pending)
    * - D1
      - serious
      - Every row's cathodes floated once its sinks stopped, so a row's capacitance and current left the rail within 100 ns. With dark rows held, each column keeps its 31 dark LEDs and the row's current decays into them instead, which changes every row-change event.
@@ -131,7 +131,7 @@ The plan was reviewed twice by readers who had only the specification and the pl
      - serious
      - The CI run took 1923 s on 8 cores, most of it in the Miller-loop bench, whose transient operating point ran three times.
      - One transient operating point per run (keepopinfo), both injections of the Miller loop in one sweep, a 60 us operating-point transient in the small-signal benches, and a frame with three rotating row lines. The Req bank's slow gate drivers, 544 of the buffer's devices, set about three quarters of every simulation, so each bit slice now has minimum inverters (7 devices instead of 17), and a transient operating point of one buffer takes 19 s instead of 48 s. The UGB bench runs its two codes in turn on one buffer, which halves its cost. The planted faults aim at single short runs.
-     - the CI wall time printed by ``.ci/run``; ``ci-time`` in pending
+     - the CI wall time printed by ``.ci/run``, 1591 s on a clean clone against 1500 s, so ``ci-time`` stays in pending
    * - D7
      - minor
      - The README's results table was a placeholder.

@@ -102,7 +102,7 @@ Each bit slice drove its switch and its dummies through current-starved inverter
 
 ## Operating point still needs the transient
 
-Newton from zero fails at every small-signal bench. It also failed, through gmin and source stepping, with a nodeset on all 748 circuit nodes taken from a converged operating point of the same deck (pm at tt, 8.4 nF, 5 mA, VREF 2.7 V), so the benches keep the transient operating point, which signoff notes on each. Its cost is set by the devices evaluated at each Newton step, most of them in the Req bank's 32 bit slices (see the gate drivers above). KLU was no faster than the default solver (53.5 s against 55.8 s for a 50 us transient). The small-signal benches now stop that transient at 60 us instead of 100 us, after the power-on hold has let go and the rail has settled, which saves about a quarter of each run. A looser reltol of 1e-3, or trtol 30, would save more but makes the transient fail with too small a timestep at tt at 20 pF. The offset bench runs the same 60 us, because its figure is the operating point itself, and at 50 us it read 31 uV off its value at 100 us (tt, VREF 1.5 V).
+Newton from zero fails at every small-signal bench. It also failed, through gmin and source stepping, with a nodeset on all 748 circuit nodes taken from a converged operating point of the same deck (pm at tt, 8.4 nF, 5 mA, VREF 2.7 V), so the benches keep the transient operating point, which signoff notes on each. Its cost is set by the devices evaluated at each Newton step, most of them in the Req bank's 32 bit slices (see the gate drivers above). KLU was no faster than the default solver (53.5 s against 55.8 s for a 50 us transient). The small-signal benches now stop that transient at 60 us instead of 100 us, after the power-on hold has let go and the rail has settled, which saves about a quarter of each run. A looser reltol of 1e-3, or trtol 30, would save more but makes the transient fail with too small a timestep at tt at 20 pF. The offset bench runs the same 60 us, because its figure is the operating point itself, and at 50 us it read 31 uV off its value at 100 us (tt, VREF 1.5 V). A cheaper twin for the Miller-loop bench, with the switches and resistors of the Req bank but no dummies, cut that bench's cost but put the measured copies 0.1 to 1 V off the twin's rail (tt): the leakage of the dummies' junctions moves the offset by microvolts, and the open-loop copies amplify that, so the twin stays an exact copy. A longer largest timestep (1 us or 2 us instead of 400 ns) left the six-row frame no faster, because its timesteps are set by the truncation error at the row changes.
 
 ## Output noise above the stretch row
 
