@@ -45,7 +45,7 @@ The top cell's SPICE port order is `VDD VSS VREF FB OUT IBIAS SCAN0 ... SCAN31`.
 | IBIAS | input | 10 uA | bench current into the pin, taken by a diode-connected NMOS to VSS |
 | SCAN0 to SCAN31 | input | 0 or VDD | thermometer word, code k has SCAN0 to SCAN(k-1) high, SCANk high puts Rk into Req |
 
-SCAN only drives switch gates through inverters. A weak pull-up on every bit makes an undriven word read code 32, which is stable at every load. The IP has no logic: nothing is clocked or stored, so there is no logic testbench, no digital flow and no logic fault.
+SCAN only drives switch gates through inverters. A weak pull-up on every bit makes an undriven word read code 32, which is stable at every load.
 
 ## Logic and datasheet
 
