@@ -57,8 +57,16 @@ def run_bench(corner):
     """Run the model bench at one corner and return its parameter file."""
     command = BENCH.format(corner=corner)
     log(f"{corner}: {command}")
-    result = subprocess.run(shlex.split(command), cwd=ROOT)
-    if result.returncode != 0:
+    result = subprocess.run(shlex.split(command), cwd=ROOT, capture_output=True, text=True)
+    print(result.stdout, end="", flush=True)
+    print(result.stderr, end="", file=sys.stderr, flush=True)
+
+    # signoff sim exits 1 for a missed row as well as for a failed run, so
+    # accept 1 only where every run gave its figures and a row was missed
+    output = result.stdout + result.stderr
+    run_failed = any(mark in output for mark in ("exited with", "gave no value", "not measured"))
+    missed_only = result.returncode == 1 and "missed" in output and not run_failed
+    if result.returncode != 0 and not missed_only:
         fail(f"{corner}: the model bench exited with {result.returncode}")
 
     found = sorted((ROOT / "build" / "model-sweep" / corner / "spec" / "model").rglob("parameters.json"))

@@ -148,7 +148,9 @@ The six-row bench (benches/scan.sp) powers up the buffer into a panel of 32 rows
 
 ### Model phase margin over code and LED count
 
-The model's phase margin over every code and LED count is not drawn yet. `make plots` draws it from `runs/model-sweep.csv`, the recorded output of `make model-sweep`, and that file is not in the project yet, so `make plots` reports this plot as not drawn and exits with an error.
+![Model phase margin over code and LED count at tt (make model-sweep, then doc/plots.py)](model_phase_margin.png)
+
+The map comes from `runs/model-sweep.csv`, written by `make model-sweep`, which runs the model bench at each corner (`signoff/model/model.toml`) and evaluates the fitted node model at every code and LED count. The model's outer-loop phase margin is within 5.2 deg of the transistors' at the twelve load points at every corner (5.15 deg at tt, 4.28 deg at ss_cold, 5.02 deg at ff_hot, all below the transistors'). Over the allowed region the outer loop keeps more than 91 deg, and the model's Miller loop falls to 41 to 44 deg at code 32 with one to six LEDs lit. That loop has not yet been compared with the transistors at those points; the Miller-loop bench gives 56 to 59 deg at the nearest point it runs (code 32, 20 pF, no load).
 
 ## Changes from the 0.15 um BCD design
 
