@@ -148,9 +148,9 @@ The six-row bench (benches/scan.sp) powers up the buffer into a panel of 32 rows
 
 ### Model phase margin over code and LED count
 
-![Model phase margin over code and LED count at tt (make model-sweep, then doc/plots.py)](model_phase_margin.png)
+![Model phase margin over code and LED count at tt, outer and Miller loop at both VREF values (make model-sweep)](model_pm_map.png)
 
-The map comes from `runs/model-sweep.csv`, written by `make model-sweep`, which runs the model bench at each corner (`signoff/model/model.toml`) and evaluates the fitted node model at every code and LED count. The model's outer-loop phase margin is within 5.2 deg of the transistors' at the twelve load points at every corner (5.15 deg at tt, 4.28 deg at ss_cold, 5.02 deg at ff_hot, all below the transistors'). Over the allowed region the outer loop keeps more than 91 deg, and the model's Miller loop falls to 41 to 44 deg at code 32 with one to six LEDs lit. That loop has not yet been compared with the transistors at those points; the Miller-loop bench gives 56 to 59 deg at the nearest point it runs (code 32, 20 pF, no load).
+The map and `runs/model-sweep.csv` come from `make model-sweep`, which runs the model bench at each corner (`signoff/model/model.toml`) and evaluates the fitted node model at every code and LED count. The model's outer-loop phase margin is within 5.2 deg of the transistors' at the twelve load points at every corner (5.15 deg at tt, 4.28 deg at ss_cold and 5.02 deg at ff_hot). Over the allowed region the outer loop keeps more than 91 deg, and the model's Miller loop falls to 41 to 45 deg at code 32 with one to six LEDs lit. That loop has not yet been compared with the transistors at those points; the Miller-loop bench gives 56 to 59 deg at the nearest point it runs (code 32, 20 pF, no load).
 
 ## Changes from the 0.15 um BCD design
 
