@@ -75,7 +75,31 @@ With the row change of the pin table (5 us of blanking), the rail is 18 to 41 mV
 | 3 | row switch opened 0.2 us before the sinks stop, code to 0 with it, 5 us blanking | 77 mV |
 | 4 | sinks ramped over 2 us, row gates ramped over 2 us, 8 us blanking | 78 mV |
 
-None brings the rail within 10 mV, because each leaves one event large enough to rail N1 within a few microseconds of the turn-on. The row stays open in the pending list with its best figure.
+None brings the rail within 10 mV, because each leaves one event large enough to rail N1 within a few microseconds of the turn-on.
+
+The error at the turn-on is set by the N1 damper. M5b and M5c feed FR, so an offset of their gate G1 from VBP is an offset current at the folding node, and the input pair can only cancel it with an input error of gm5 (G1 - VBP)/gm1. In a hand run of the scan bench at tt (`signoff sim signoff/arkdamp.toml scan --corner tt -j 2`, then its run.sp copied with G1, N1, GP, GN and the damper gates saved) the error 50 ns before each turn-on follows G1:
+
+| Row turned on | Dark rows | G1 - VBP | Error at turn-on |
+|---|---|---|---|
+| 2 | floating | -53 mV | -22.6 mV |
+| 3 | floating | -122 mV | -67.3 mV |
+| 4 | floating | -82 mV | -49.4 mV |
+| 3 | held | -61 mV | -27.4 mV |
+
+G1 is pulled off VBP in two ways. When the full row's current stops, N1 sits at VDD for about 0.9 us, G1 relaxes towards VBP through RD1 during that time, and G1 lands below VBP when N1 comes back. GP also moves for good from its lit level (2.16 V at 5 mA) to its dark level (2.64 V), which kicks the GP damper gate GDP up by 0.39 V. While GDP relaxes, the GP dampers sink up to 10 uA more, N1 must stay 0.1 to 0.4 V high to make M14 supply it, and as N1 drifts back over 3 us, CD1 carries G1 below VBP with it.
+
+Six damper changes were tried in the same hand runs at tt with dark rows floating, each made in the copied netlist of the cells and none in the schematics. The clamp of attempt 8 and the limited returns of attempts 9 and 10 were behavioral sources, to test the principle before drawing it in devices:
+
+| Attempt | Change | Worst error at turn-on |
+|---|---|---|
+| 5 | two sg13_hv_pmos diodes (4/1, body to source), antiparallel across RD1 | 82.5 mV (30.6 mV held) |
+| 6 | RDP at 0.5 MOhm, GP damper corner at 160 kHz | 87.4 mV |
+| 7 | RDP at 0.25 MOhm | 68.9 mV |
+| 8 | N1 held within 0.25 V of its dark level by an ideal clamp | 1685 mV |
+| 9 | RD1 replaced by an ideal return of 1 MOhm that limits at 50 nA | 52.5 mV, G1 above VBP |
+| 10 | the same limited return for RD1, RDP and RDN | 281 mV, large-signal oscillation |
+
+The diodes across RD1 make the error larger, because they let CD1 charge through the whole N1 excursion, so G1 lands further from VBP when N1 returns, and what is left below the diodes' 0.5 V still returns through 1 MOhm. A faster GP damper gate removes the GDP tail (GDP back at its bias 2.5 us after the row ends with 0.25 MOhm) but not the windup of G1 while N1 sits at VDD. The N1 clamp shows that the second stage needs the full range of N1 to sink a full row's release, and a clamp that tracks the dark level of N1 and stays off in normal operation would have to sit about 0.4 V away to keep its leakage below the conductance of N1. The limited return stops the windup, but it leaves the dampers cut off for as long as their gates are far from their bias, and the loop then bounces for several microseconds, or oscillates when all three dampers are limited. The dampers must therefore stay linear through the large events, and a fix has to keep N1 from carrying the damper gates off their bias in the first place. None of these changes was kept, so the circuit and the other rows stand as before, and the row stays open in the pending list with its best figure.
 
 ## Reference change lit a selected row
 
