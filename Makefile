@@ -37,14 +37,25 @@ sim: netlist
 test: venv
 	$(PYTHON) -m pytest -v tests
 
+# The configurations run side by side: the first prints as it goes, and the
+# others write a log each that is printed once the first has finished.
 check: netlist layout test
-	@for config in $(CONFIGS); do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "signoff run $$config"; \
-	  signoff run $$config -j 8 || exit 1; \
-	done
-	@echo "Pending items (signoff/pending):"
-	@cat signoff/pending
+	@set -- $(filter-out %.limits.toml,$(CONFIGS)); first=$$1; shift; \
+	status=0; waiting=""; \
+	for config in "$$@"; do \
+	  log=build/signoff-$$(basename $$config .toml).log; \
+	  echo "signoff run $$config, logged in $$log"; \
+	  signoff run $$config -j 8 > $$log 2>&1 & waiting="$$waiting $$!:$$config"; \
+	done; \
+	echo "signoff run $$first"; \
+	signoff run $$first -j 8 || status=1; \
+	for entry in $$waiting; do \
+	  config=$${entry#*:}; log=build/signoff-$$(basename $$config .toml).log; \
+	  wait $${entry%%:*} || status=1; \
+	  echo "signoff run $$config"; cat $$log; \
+	done; \
+	echo "Pending items (signoff/pending):"; cat signoff/pending; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -128,6 +128,22 @@ Each bit slice drove its switch and its dummies through current-starved inverter
 
 Newton from zero fails at every small-signal bench. It also failed, through gmin and source stepping, with a nodeset on all 748 circuit nodes taken from a converged operating point of the same deck (pm at tt, 8.4 nF, 5 mA, VREF 2.7 V), so the benches keep the transient operating point, which signoff notes on each. Its cost is set by the devices evaluated at each Newton step, most of them in the Req bank's 32 bit slices (see the gate drivers above). KLU was no faster than the default solver (53.5 s against 55.8 s for a 50 us transient). The small-signal benches now stop that transient at 60 us instead of 100 us, after the power-on hold has let go and the rail has settled, which saves about a quarter of each run. A looser reltol of 1e-3, or trtol 30, would save more but makes the transient fail with too small a timestep at tt at 20 pF. The offset bench runs the same 60 us, because its figure is the operating point itself, and at 50 us it read 31 uV off its value at 100 us (tt, VREF 1.5 V). A cheaper twin for the Miller-loop bench, with the switches and resistors of the Req bank but no dummies, cut that bench's cost but put the measured copies 0.1 to 1 V off the twin's rail (tt): the leakage of the dummies' junctions moves the offset by microvolts, and the open-loop copies amplify that, so the twin stays an exact copy. A longer largest timestep (1 us or 2 us instead of 400 ns) left the six-row frame no faster, because its timesteps are set by the truncation error at the row changes.
 
+Where that transient spends its time was measured with `rusage` on copies of the offset deck at tt (20 pF, code 16, extracted core). Device evaluation takes 28 of its 35 s, over 9490 Newton iterations. Of the 1937 accepted timepoints, about 1300 fall in the 5 us after the power-on hold lets go, where the rail rings at about 3 MHz with 250 mV peak to peak. During the hold N1 sits near 0.4 V, while G1 is held at VBP through RD1, so CD1 charges to about 1.8 V. When the hold lets go, N1 returns to its level and carries G1 about 1.8 V above VBP, which cuts the N1 damper off until RD1 has discharged CD1, and N1 swings from rail to rail meanwhile. The GP and GN damper gates are kicked off their bias in the same way, by 0.4 V and 1.7 V. In a hand run on the schematic where an ideal 1 kOhm tied G1 to N1 until the hold let go, the rail rose without ringing, though about 5 us later and more slowly, and a 30 us transient from zero needed 1810 timepoints instead of 2994. The same windup sets the error at LED turn-on (see above).
+
+Seven cheaper routes to the same operating point were tried by hand on these decks, and none was kept:
+
+| Attempt | Result |
+|---|---|
+| trapezoidal integration, 1.2 us step | 32 to 42% faster, but the transient failed with too small a timestep at the Miller-loop bench (20 pF), the outer-loop bench (4.2 nF, 5 mA) and four offset samples at VREF 2.7 V |
+| trapezoidal integration with xmu 0.4 | failed at 20 pF as well |
+| gear with a 1.2 us step | no faster, since truncation error sets the step |
+| plain Newton with one hold device removed, or BOK tied to VDD through 1 GOhm | converged in 5 to 7 s on the schematic with the same offset within 0.2 uV, but not with the extracted core |
+| rshunt of 1e12 on every node | converged on the schematic (2 uV off) but moved the extracted core's offset by 77 uV, and 1e13 failed |
+| a 40 us transient for the AC benches | 10% faster, but the phase margin moved by 0.2 deg and the rail was 1.3 mV off (tt, 8.4 nF) |
+| KLU, or device bypass | KLU took more iterations (89 s against 76 s, Miller-loop bench at 8.4 nF), and bypass changed nothing |
+
+Closing the measured copies of the Miller-loop bench through their own output until 45 us, and only then driving FB from the twin, gave exactly the same figures but only 9% less time, so the bench keeps the twin from the start.
+
 ## Output noise above the stretch row
 
 The output noise at 20 pF, code 0 and 0.1 mA is 103.4 uVrms from 10 Hz to 1 MHz at tt with VREF 1.5 V, against the stretch row's 100 uV, and up to 119 uV at ff_hot (noise bench). A .noise run of the same point at tt with every device's contribution printed gives the largest ones:
