@@ -114,9 +114,9 @@ The plan was reviewed twice by readers who had only the specification and the pl
      - the step bench prints both injection swings and the return step; the six-row bench prints the turn-off rise for both conditions
    * - D3
      - serious
-     - The load step settled in 22.2 us at ss_cold with VREF 2.7 V, through a pole-zero pair near 20 kHz.
-     - Output PMOS 500/0.45 (from 250/0.45) with its replica, and Cm2 of 5.9 pF.
-     - row ``settling`` at three corners
+     - The load step settled in 22.2 us at ss_cold with VREF 2.7 V, through a pole-zero pair near 20 kHz, and in 21.7 us at ss, 105 C and 3.0 V.
+     - Output PMOS 500/0.45 (from 250/0.45) with its replica, and Cm2 of 5.9 pF. For the hot crossing the output PMOS is now 640/0.45 with Cm2 of 7.6 pF, and RDP is 0.7 MOhm, which speeds the GP damper gate's return.
+     - row ``settling`` at three corners; the step at the ss, 105 C, 3.0 V crossing by hand (17.7 us), the crossings record not yet rerun
    * - D4
      - serious
      - The Miller loop had 43.4 deg at the dark point at ff_hot.

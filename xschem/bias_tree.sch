@@ -56,7 +56,7 @@ C {lab_pin.sym} 780 0 0 0 {name=l30 lab=IBIAS}
 C {lab_pin.sym} 820 30 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 820 0 0 1 {name=l32 lab=VSS}
 T {2.6 uA sets the output quiescent} 860 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 200 0 0 {name=M8 l=0.45u w=10.417u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 200 0 0 {name=M8 l=0.45u w=13.333u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 230 0 1 {name=l33 lab=RA}
 C {lab_pin.sym} 780 200 0 0 {name=l34 lab=RA}
 C {lab_pin.sym} 820 170 0 1 {name=l35 lab=VDD}

@@ -16,22 +16,22 @@ C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=GP}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=VBB}
 C {lab_pin.sym} 320 30 0 1 {name=l7 lab=GN}
 C {lab_pin.sym} 320 0 0 1 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MPO l=0.45u w=500u ng=50 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MPO l=0.45u w=640u ng=64 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 330 0 1 {name=l9 lab=OUT}
 C {lab_pin.sym} -20 300 0 0 {name=l10 lab=GP}
 C {lab_pin.sym} 20 270 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} 20 300 0 1 {name=l12 lab=VDD}
-T {500/0.45 keeps gain at 5 mA with 0.3 V drop, ss cold} 60 280 0 0 0.2 0.2 {}
+T {640/0.45 keeps gain at 5 mA with 0.3 V drop, ss hot} 60 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 300 0 0 {name=MNO l=0.45u w=48u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 270 0 1 {name=l13 lab=OUT}
 C {lab_pin.sym} 280 300 0 0 {name=l14 lab=GN}
 C {lab_pin.sym} 320 330 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 320 300 0 1 {name=l16 lab=VSS}
 T {120 uA quiescent, sinks over 1 mA} 360 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 300 0 0 {name=CM2 model=cap_cmim w=63u l=63u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 300 0 0 {name=CM2 model=cap_cmim w=71u l=71u m=1 spiceprefix=X}
 C {lab_pin.sym} 700 270 0 1 {name=l17 lab=GP}
 C {lab_pin.sym} 700 330 0 1 {name=l18 lab=OUT}
-T {5.9 pF local Miller} 760 280 0 0 0.2 0.2 {}
+T {7.6 pF local Miller, scaled with MPO} 760 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1000 0 0 0 {name=CW1 model=cparasitic C=50f spiceprefix=X}
 C {lab_pin.sym} 1000 -30 0 1 {name=l19 lab=GP}
 C {lab_pin.sym} 1000 30 0 1 {name=l20 lab=VSS}

@@ -89,10 +89,11 @@ C {sg13g2_pr/cap_cmim.sym} 900 400 0 0 {name=CDP model=cap_cmim w=36u l=36u m=1 
 C {lab_pin.sym} 900 370 0 1 {name=l59 lab=GP}
 C {lab_pin.sym} 900 430 0 1 {name=l60 lab=GDP}
 T {1.9 pF} 960 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 400 0 0 {name=RDP w=0.5u l=1900u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 400 0 0 {name=RDP w=0.5u l=1330u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 370 0 1 {name=l61 lab=GDP}
 C {lab_pin.sym} 1200 430 0 1 {name=l62 lab=IBIAS}
-T {1 MOhm} 1260 380 0 0 0.2 0.2 {}
+T {0.7 MOhm, corner near 120 kHz, shortens
+the GP tail after a load step at ss hot} 1260 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 600 0 0 {name=M15a l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 570 0 1 {name=l63 lab=GN}
 C {lab_pin.sym} 280 600 0 0 {name=l64 lab=IBIAS}

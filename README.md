@@ -24,7 +24,7 @@ The technique follows Chung et al., "A Dynamic Compensated and 95% High-Efficien
 | `bias_tree` | xschem leaf | IBIAS diode, PMOS reference, cascode gates, class-AB replicas, common-gate bias |
 | `input_stage` | xschem leaf, drawn | NMOS pair (four fingers a side, common centroid), folding sources, PMOS cascodes, NMOS cascode mirror, N1 damping |
 | `second_stage` | xschem leaf | positive-gm stage into GP, NMOS dampers on GP and GN behind current limits |
-| `output_stage` | xschem leaf | floating class-AB pair, output PMOS 500/0.45 and NMOS 48/0.45, Cm2 of 5.9 pF |
+| `output_stage` | xschem leaf | floating class-AB pair, output PMOS 640/0.45 and NMOS 48/0.45, Cm2 of 7.6 pF |
 | `current_buffer` | xschem leaf | common-gate buffer (X), Req sensing pair, 1:K sinks into the input stage |
 | `req_bank` | xschem leaf, drawn | Ra (rsil), R0 to R31 (rppd), NMOS switches with dummies, SCAN drivers and pull-ups |
 | `miller_cap` | xschem leaf, drawn | Cc (cap_cmim) |

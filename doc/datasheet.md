@@ -158,7 +158,7 @@ Arkdamp follows the supply buffer of Chung et al., "A Dynamic Compensated and 95
 
 ### Headroom at 3.3 V
 
-The article's channel outputs span 0.05 to 4.95 V (Table I). Here the rail reaches 2.7 V while VDD may be as low as 3.0 V, which leaves 0.3 V across the output PMOS at 5 mA. The input pair is NMOS, because a PMOS pair and its tail cannot sit above a 2.7 V input within 3.0 V. At 2.7 V out and 3.0 V supply the output PMOS is in triode at 5 mA and its own gain falls below 1. With the first 250/0.45 device the load step at ss_cold and VREF 2.7 V settled in 22.2 us through a slow pole-zero pair near 20 kHz (design notes, "Slow settling tail at ss_cold with VREF 2.7 V"). The output PMOS is now 500/0.45 (xschem/output_stage.sch), its class-AB replica scales with it, and Cm2 grew to 5.9 pF for the added gate capacitance. The step then settles in 18.735 us at ss_cold (results table), and 21.7 us at ss, 105 C and 3.0 V is still open (corner crossings record).
+The article's channel outputs span 0.05 to 4.95 V (Table I). Here the rail reaches 2.7 V while VDD may be as low as 3.0 V, which leaves 0.3 V across the output PMOS at 5 mA. The input pair is NMOS, because a PMOS pair and its tail cannot sit above a 2.7 V input within 3.0 V. At 2.7 V out and 3.0 V supply the output PMOS is in triode at 5 mA and its own gain falls below 1. With the first 250/0.45 device the load step at ss_cold and VREF 2.7 V settled in 22.2 us through a slow pole-zero pair near 20 kHz (design notes, "Slow settling tail at ss_cold with VREF 2.7 V"). The output PMOS became 500/0.45 and then 640/0.45 (xschem/output_stage.sch), its class-AB replica scales with it, Cm2 grew to 7.6 pF for the added gate capacitance, and the GP damper resistor RDP is 0.7 MOhm (design notes, "Slow settling tail at ss, 105 C and 3.0 V"). The step settles within 20 us at every corner (results table).
 
 The thick-oxide devices are rated for a 3.3 V supply, so the sign-off holds every device to at most 3.6 V between any two terminals (`device_voltage`), which is missed at ff_hot as stated above.
 

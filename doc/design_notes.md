@@ -52,7 +52,22 @@ A class-AB Miller injection was tried as well. The common-gate node X got a diod
 
 ## Slow settling tail at ss_cold with VREF 2.7 V
 
-At ss_cold with VREF 2.7 V the 5 mA step settled in 22.2 us against 20. After the undershoot the rail rose about 15 mV above its final level and decayed over 10 us. A 0.5 mA step at the same point showed the same shape at a sixth of the size, so the tail is linear. The outer loop gain there has a phase dip near 20 kHz that the other corners do not show. At 2.7 V out and 3.0 V supply the output PMOS is in triode at 5 mA, its gain Gm3/g_o falls below 1, and the N1 and GP dampers, which above their 80 kHz corners load N1 and GP with about 100 uS and 60 uS, then compete with the Miller capacitance near the code-32 crossing (38 kHz at that corner). This pole-zero pair is the slow tail. Halving RD1 or RDP and RDN (corners twice as high) shortened the settling to 6 to 7 us but cost 9 degrees of Miller-loop margin at 4.2 nF and 5 mA, so the corners stayed. The output PMOS is now 500/0.45 (from 250/0.45), which keeps more of its gain in triode, and its class-AB replica M8 scales with it. The settling at that corner is 18.6 us in a step-bench run, with the undershoot at 237 mV. Cm2 grew to 5.9 pF with it, because the wider PMOS adds gate capacitance to GP.
+At ss_cold with VREF 2.7 V the 5 mA step settled in 22.2 us against 20. After the undershoot the rail rose about 15 mV above its final level and decayed over 10 us. A 0.5 mA step at the same point showed the same shape at a sixth of the size, so the tail is linear. The outer loop gain there has a phase dip near 20 kHz that the other corners do not show. At 2.7 V out and 3.0 V supply the output PMOS is in triode at 5 mA, its gain Gm3/g_o falls below 1, and the N1 and GP dampers, which above their 80 kHz corners load N1 and GP with about 100 uS and 60 uS, then compete with the Miller capacitance near the code-32 crossing (38 kHz at that corner). This pole-zero pair is the slow tail. Halving RD1 or RDP and RDN (corners twice as high) shortened the settling to 6 to 7 us but cost 9 degrees of Miller-loop margin at 4.2 nF and 5 mA, so the corners stayed. The output PMOS became 500/0.45 (from 250/0.45), which keeps more of its gain in triode, and its class-AB replica M8 scales with it. The settling at that corner is 18.6 us in a step-bench run, with the undershoot at 237 mV. Cm2 grew to 5.9 pF with it, because the wider PMOS adds gate capacitance to GP.
+
+## Slow settling tail at ss, 105 C and 3.0 V
+
+At the crossing of ss, 105 C and a 3.0 V supply with VREF 2.7 V, the 5 mA step settled in 21.7 us against 20 (runs/crossings.md). The rail rose 27 mV above its loaded level about 12 us after the step and decayed with a time constant near 11 us, the same doublet as at ss_cold, made worse by the lower mobility when hot. Hand runs of the step bench at that crossing (`signoff sim signoff/crossings/crossings.toml step --corner ss_hot`, with the cell netlists edited) gave:
+
+| Change | Settling | Undershoot |
+|---|---|---|
+| none | 21.7 us | 295.9 mV |
+| output PMOS 640/0.45, M8 and Cm2 scaled with it | 20.4 us | 286.6 mV |
+| RDP 0.5 MOhm | 16.6 us | 301.9 mV |
+| RDP 0.7 MOhm | 18.7 us | 299.0 mV |
+| RDP 0.8 MOhm | 19.8 us | 297.8 mV |
+| RDP 0.7 MOhm with the 640/0.45 PMOS | 17.7 us | 288.8 mV |
+
+A faster GP damper gate shortens the tail, and the wider PMOS keeps more of its gain in triode and pays for the extra undershoot. The last line is kept: MPO is 640/0.45 in 64 fingers, its class-AB replica M8 is 13.333/0.45 (the same 1:48), Cm2 is 7.6 pF (71 x 71 um, scaled with the gate capacitance of MPO), and RDP is 0.7 MOhm. In hand runs with the extracted core the Miller loop also gained margin, 53.4 to 55.6 deg at tt with 4.2 nF and 5 mA and 56.2 to 63.7 deg at the dark point at ff_hot, and the outer loop at tt with 8.4 nF and 0.1 mA went from 74.6 to 77.5 deg. At ss_cold with VREF 2.7 V the step now settles in 15.2 us (18.7 us before), and at the crossing both VREF values settle within 17.7 us with the undershoot at 290.8 mV at most.
 
 ## Miller loop at the dark point at ff_hot
 
