@@ -101,6 +101,32 @@ Six damper changes were tried in the same hand runs at tt with dark rows floatin
 
 The diodes across RD1 make the error larger, because they let CD1 charge through the whole N1 excursion, so G1 lands further from VBP when N1 returns, and what is left below the diodes' 0.5 V still returns through 1 MOhm. A faster GP damper gate removes the GDP tail (GDP back at its bias 2.5 us after the row ends with 0.25 MOhm) but not the windup of G1 while N1 sits at VDD. The N1 clamp shows that the second stage needs the full range of N1 to sink a full row's release, and a clamp that tracks the dark level of N1 and stays off in normal operation would have to sit about 0.4 V away to keep its leakage below the conductance of N1. The limited return stops the windup, but it leaves the dampers cut off for as long as their gates are far from their bias, and the loop then bounces for several microseconds, or oscillates when all three dampers are limited. The dampers must therefore stay linear through the large events, and a fix has to keep N1 from carrying the damper gates off their bias in the first place. None of these changes was kept, so the circuit and the other rows stand as before, and the row stays open in the pending list with its best figure.
 
+Attempts 11 onward put that principle into kit devices, in the same hand runs but with the schematic netlist of the input stage in place of its extraction, and report the worst error at turn-on of rows 1 to 4. The run.sp of `signoff sim signoff/arkdamp.toml scan --corner tt -j 2 --out RUN` was copied with its control section cut to one condition per run (held or floating, 3 rows after row 0) and the cell changes below. This copy reads 68.4 mV floating and 28.3 mV held at tt with no change, against 67.3 and 27.4 mV with the extracted input stage. Three flags were used:
+
+| Detector | Cell | Devices | Trip point |
+|---|---|---|---|
+| Replica of M12 and R12 at a quarter of their current (1/20 NMOS, two halves over one 120 um rppd), against PMOS loads on VBP | input_stage | 7/4 load, 3.5 uA | N1 about 0.12 V above its level |
+| Same replica, second half | input_stage | 5.4/4 load, 2.7 uA | N1 about 0.12 V below its level |
+| Mirror of the M12 current off P2 (one 4/4 unit), against an NMOS sink on IBIAS | second_stage | 2.6/4 or 2.3/4 sink | M12 current 1.31 or 1.16 times its level |
+
+The first freezes G1 by opening a 2/1 PMOS switch between RD1 and VBP. The second resets the GP and GN damper gates, through 0.5/8 NMOS switches from GDP and GDN to IBIAS, because GP moves for good from its lit to its dark level at a row end.
+
+| Attempt | Change | Floating | Held | Row ends |
+|---|---|---|---|---|
+| 11 | RD1 opened while N1 is high | 63.2 mV, G1 36 mV above VBP | not run | not read |
+| 12 | 11, and GDP and GDN reset while the M12 current is above 1.31 times its level | 3.7 mV | 10.3 mV (row 1) | 3.8 mV |
+| 13 | 12 with RD1 also opened while N1 is low, and the damper gates also reset while the M12 current is below 0.8 times its level | 5.9 mV | 42.8 mV | 1.2 mV |
+| 14 | 13 without the reset at low current | not run | 9.3 mV | 2.4 mV |
+| 15 | 14, and RDP and RDN opened (1/1 NMOS in series) while the M12 current is below 0.8 times its level | 12.5 mV; 36.6 mV at ss_cold | 6.6 mV | 27.7 mV |
+| 16 | 15 with the N1 flags combined by a NAND gate into one switch | 12.4 mV at ss_cold | stopped at 144 us at tt, with the reset of 17 | 117 mV at ss_cold |
+| 17 | 14 with the NAND gate of 16 and the high-current reset at 1.16 times | 2.35 mV; 3.16 mV at ss_cold; 3.27 mV at ff_hot | 5.96 mV; 6.13 mV at ff_hot; stopped at 34.5 us at ss_cold | 2.4 mV; 6.7 mV at ss_cold; 2.1 mV at ff_hot |
+
+Attempt 11 alone leaves N1 0.1 V high at the turn-on while GDP relaxes, and the frozen G1 follows it, so the damper gate reset is needed as well. Resetting the damper gates during the short dip when a row switch closes onto a held line (attempt 13) leaves them off their bias when GP comes back, because GP returns to its earlier level. Opening RDP and RDN at a dip (attempts 15 and 16) holds GDP low through the turn-on dip of a full row, and the rail then stays 0.1 to 0.2 V low through the lit row. In attempt 16 the held run at tt stopped at 144 us with a timestep too small in the LED model while the rail was 0.11 V low. In attempt 15 the lower N1 flag drove the PMOS switch from the replica drain, which at ss_cold only falls to 0.86 V against a VBP of 1.88 V. That switch barely conducts, so G1 sat 45 mV above VBP before any event. An inverter and a NAND gate (attempt 16) give the switch a full swing.
+
+A frozen damper gate is a latch risk. If the frozen offset holds N1 beyond a threshold, the return never closes. This is what held the rail low in attempts 15 and 16.
+
+Attempt 17 meets the turn-on row in both conditions at tt and ff_hot and with dark rows floating at ss_cold. Its worst row end is 6.7 mV, at ss_cold with dark rows floating. With dark rows held at ss_cold, the run stopped at 34.5 us with a timestep too small in the LED model, before any row event, where the same run without the change completes (19.5 mV). N1 sits below the lower threshold through the power-on hold, so G1 stays frozen from power-up. When the freeze lets go at 34 us, G1 lands 0.29 V above VBP and the rail rises 0.14 V past VREF. The lower freeze must therefore be bounded in time, or kept off during the power-on hold, before the change can go into the schematics. The layout of the input stage and the other rows follow after that. None of these changes is in the schematics yet.
+
 ## Reference change lit a selected row
 
 With dark rows held, the frame read 28.6 mV at the end of the slot where VREF ramps from 1.5 to 2.7 V (frame bench at tt), against 1.7 mV or less at every other row end. In a hand run at tt with one row selected over 31 held rows at code 0, the rail was 18 mV low 10 us after the ramp, while the columns rose from 0.55 to 1.68 V. The rising rail forward-biases the selected row's LEDs, which charge every column's 31 held dark LEDs, so those LEDs light and the rail carries several nF at code 0, a code below the map of that load. No change of the buffer can make that allowed. The matrix contract in the README now changes VREF only with every row switch open, and the frame keeps that slot's line open and held. The frame then reads 1.69 mV (frame bench at tt).
