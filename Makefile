@@ -59,7 +59,8 @@ layout:
 layout-png: layout
 	klayout -zz -r layout/png.py
 
-# run the model bench at each corner and sweep the model over every code and LED count
+# run the model grid bench of signoff/arkdamp.toml at each corner and sweep the
+# fitted model over every code and LED count
 model-sweep: netlist layout venv
 	$(PYTHON) -m model.sweep
 

@@ -9,17 +9,18 @@ from model import small_signal
 
 INPUT_FIELDS = ("gm1", "gm_cascode", "gm_mirror", "g1", "c1", "c_fold", "c_mirror",
                 "g_damp1", "damp1_r", "damp1_c", "damp1_cgate")
-DRIVER_FIELDS = ("gm2", "gm2_diode", "c2_diode", "g_damp2p", "g_damp2n", "damp2_r", "damp2_c",
-                 "damp2_cgate", "g2", "c_gp", "c_gn", "cm2", "gm_a", "gm_b", "g_ab",
-                 "gm3p", "gm3n", "g_out", "cgd_n")
+DRIVER_FIELDS = ("gain2", "tau2", "gm2_mirror", "g_damp2p", "g_damp2n", "damp2_r",
+                 "damp2_c", "damp2_cgate", "g2", "g_gn", "c_gp", "c_gn", "cm2", "gm_a", "gm_b", "g_ab",
+                 "gm3p", "gm3n", "g_out", "c_out", "cgd_n")
 MILLER_FIELDS = ("cc", "k", "gm_s", "gm_cb", "gm_diode", "gm_sink", "gm_sense_mirror",
-                 "ra", "ri", "r_on", "c_string", "c_x", "c_y", "c_diode", "c_sink", "c_sense_mirror")
+                 "ra", "ri", "r_on", "c_string", "c_x", "c_y", "c_diode", "c_sink", "c_sense_mirror",
+                 "c_sense_gs", "c_sense_gd", "c_tail")
 RESISTANCES = ("ra", "ri", "r_on", "damp1_r", "damp2_r")
 
 # Nodes that each block's bench leaves free; every other node is held or driven.
 INPUT_NODES = ("fl", "fr", "m", "g1")
 DRIVER_NODES = ("p2", "g2p", "g2n")
-MILLER_NODES = ("x", "y", "dm", "dn", "nx") + small_signal.STRING
+MILLER_NODES = ("x", "y", "dm", "dn", "nx", "ts") + small_signal.STRING
 
 
 @dataclass
@@ -43,33 +44,45 @@ def isolate(p, own):
             continue
         if item.name in RESISTANCES:
             changes[item.name] = 1e30
-        elif item.name == "gm2_diode":
-            changes[item.name] = 1.0
         else:
             changes[item.name] = 0.0
     return replace(p, **changes)
 
 
-def respond(p, measurement):
-    """The node model's value for one measurement, at its frequencies."""
-    net = small_signal.build(p, measurement.code)
+def respond(p, measurement, cache=None):
+    """The node model's value for one measurement, at its frequencies.
+
+    Measurements of one bench share their network and often their solution,
+    so a cache dictionary kept for one parameter set saves both.
+    """
+    cache = {} if cache is None else cache
+    freqs = np.asarray(measurement.freqs)
+    key = (measurement.code, freqs.size, float(freqs[0]), float(freqs[-1]))
+    if key not in cache:
+        net = small_signal.build(p, measurement.code)
+        s = 2j * np.pi * freqs[:, None, None]
+        cache[key] = (net, net.g[None, :, :] + s * net.c[None, :, :])
+    net, y = cache[key]
     index = net.index
-    size = len(small_signal.NODES)
-    free = [index[node] for node in measurement.free]
-    fixed = [i for i in range(size) if i not in free]
 
-    # driven nodes at their values, held nodes at zero
-    known = np.zeros(size, dtype=complex)
-    for node, value in measurement.drive.items():
-        known[index[node]] = value
+    solved = key + (tuple(sorted(measurement.drive.items())), tuple(measurement.free))
+    if solved not in cache:
+        size = len(small_signal.NODES)
+        free = [index[node] for node in measurement.free]
+        fixed = [i for i in range(size) if i not in free]
 
-    # solve the free nodes at every frequency at once
-    s = 2j * np.pi * np.asarray(measurement.freqs)[:, None, None]
-    y = net.g[None, :, :] + s * net.c[None, :, :]
-    rhs = -y[:, free][:, :, fixed] @ known[fixed]
-    voltages = np.tile(known, (len(measurement.freqs), 1))
-    if free:
-        voltages[:, free] = np.linalg.solve(y[:, free][:, :, free], rhs[:, :, None])[:, :, 0]
+        # driven nodes at their values, held nodes at zero
+        known = np.zeros(size, dtype=complex)
+        for node, value in measurement.drive.items():
+            known[index[node]] = value
+
+        # solve the free nodes at every frequency at once
+        voltages = np.tile(known, (freqs.size, 1))
+        if free:
+            rhs = -y[:, free][:, :, fixed] @ known[fixed]
+            voltages[:, free] = np.linalg.solve(y[:, free][:, :, free], rhs[:, :, None])[:, :, 0]
+        cache[solved] = voltages
+    voltages = cache[solved]
 
     row = index[measurement.node]
     if measurement.kind == "voltage":
@@ -93,11 +106,14 @@ class Fit:
     worst: dict
 
 
-def fit(start, own, names, measurements, f_max=100e6, spread=100.0):
+def fit(start, own, names, measurements, f_max=10e6, spread=100.0):
     """Least-squares fit of the named fields to the measurements, in log magnitude and phase.
 
     Every field moves within a factor of spread around its start. The other
-    blocks' elements are removed, as in the block's bench.
+    blocks' elements are removed, as in the block's bench. Points above f_max
+    are left out: every loop crosses below a few MHz, and the blocks' response
+    towards 100 MHz (gate-drain feedthrough, distributed wells) would otherwise
+    pull the parameters that set the crossings.
     """
     base = isolate(start, own)
     first = np.log([getattr(start, name) for name in names])
@@ -108,9 +124,10 @@ def fit(start, own, names, measurements, f_max=100e6, spread=100.0):
 
     def residuals(theta):
         p = parameters(theta)
+        cache = {}
         parts = []
         for measurement, mask in zip(measurements, masks):
-            ratio = respond(p, measurement)[mask] / np.asarray(measurement.values)[mask]
+            ratio = respond(p, measurement, cache)[mask] / np.asarray(measurement.values)[mask]
             parts.append(np.log(np.abs(ratio)))
             parts.append(np.angle(ratio))
         return np.concatenate(parts)
@@ -124,8 +141,9 @@ def fit(start, own, names, measurements, f_max=100e6, spread=100.0):
     # largest error of each response over its compared points
     worst = {}
     p = parameters(result.x)
+    cache = {}
     for measurement, mask in zip(measurements, masks):
-        ratio = respond(p, measurement)[mask] / np.asarray(measurement.values)[mask]
+        ratio = respond(p, measurement, cache)[mask] / np.asarray(measurement.values)[mask]
         worst[measurement.name] = (float(np.max(np.abs(20 * np.log10(np.abs(ratio))))),
                                    float(np.max(np.abs(np.degrees(np.angle(ratio))))))
     return Fit(fitted, float(result.cost), worst)

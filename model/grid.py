@@ -9,9 +9,13 @@ from pathlib import Path
 import numpy as np
 
 from model.loop import crossings
-from model.small_signal import CODES, closed_loop_gain, miller_loop_gain, outer_loop_gain, with_load
+from dataclasses import fields, replace
+
+from model.small_signal import CODES, Parameters, closed_loop_gain, miller_loop_gain, outer_loop_gain
 
 ROOT = Path(__file__).resolve().parents[1]
+STAGE_KEYS = ("gm3p", "gm3n", "g_out", "c_out")
+PARAMETER_NAMES = {item.name for item in fields(Parameters)} - {"cload"}
 CODE_MAP = ROOT / "benches" / "lib" / "code_map.spice"
 LED_MODEL = ROOT / "benches" / "lib" / "led.spice"
 MATRIX = ROOT / "benches" / "lib" / "matrix.spice"
@@ -217,7 +221,10 @@ def allowed(code, leds):
 # Output stage table
 
 def output_stage(output_table, iload, vref):
-    """gm3p, gm3n and g_out at a load current and VREF, interpolated in the table.
+    """The driver's parameters at a load current and VREF, interpolated in the table.
+
+    Every entry holds gm3p, gm3n, g_out and c_out, and any other field of the
+    node model that every entry holds is interpolated as well.
 
     Interpolation is linear in sqrt(iload), as for a device in strong
     inversion. Below the lowest current of the table its entry holds, because
@@ -249,10 +256,14 @@ def output_stage(output_table, iload, vref):
     x_axis = np.sqrt(currents)
     x = math.sqrt(min(max(iload, currents[0]), currents[-1]))
     result = {}
-    keys = ["gm3p", "gm3n", "g_out"]
-    if all("c_out" in row for row in output_table):
-        keys.append("c_out")
-    for key in keys:
+    for key in STAGE_KEYS:
+        missing = [row for row in output_table if key not in row]
+        if missing:
+            raise ValueError(f"output table has no {key} at iload {missing[0]['iload']:g} A, "
+                             f"VREF {missing[0]['vref']:g} V")
+    shared = [key for key in output_table[0] if key in PARAMETER_NAMES and key not in STAGE_KEYS
+              and all(key in row for row in output_table)]
+    for key in STAGE_KEYS + tuple(shared):
         by_vref = [along([cell[(current, level)][key] for current in currents], x_axis, x)
                    for level in vrefs]
         result[key] = along(by_vref, vrefs, vref)
@@ -260,10 +271,7 @@ def output_stage(output_table, iload, vref):
 
 
 def loaded(parameters, output_table, cload, iload, vref):
-    # the output stage's own capacitance at OUT, where the table has it, adds to the load
-    stage = output_stage(output_table, iload, vref)
-    total = cload + stage.get("c_out", 0.0)
-    return with_load(parameters, total, stage["gm3p"], stage["gm3n"], stage["g_out"])
+    return replace(parameters, cload=cload, **output_stage(output_table, iload, vref))
 
 
 # Loop figures
@@ -312,3 +320,31 @@ def worst_allowed(parameters, output_table, vref):
                 worst[key] = (figures[key], {"code": code, "leds": leds})
     return {"pm_deg": worst["pm_deg"][0], "pm_at": worst["pm_deg"][1],
             "miller_pm_deg": worst["miller_pm_deg"][0], "miller_pm_at": worst["miller_pm_deg"][1]}
+
+
+def forbidden_points():
+    for leds in range(LEDS + 1):
+        for code in range(CODES):
+            if not allowed(code, leds):
+                yield code, leds
+
+
+def worst_forbidden(parameters, output_table, vref):
+    """Worst of both phase margins over the forbidden part of the grid, for information.
+
+    A point of that part may have no 0 dB crossing at all; such points are
+    listed under "failed" with the reason, and never stop the search.
+    """
+    worst = (math.inf, None)
+    failed = []
+    for code, leds in forbidden_points():
+        cload, iload = leds_to_load(leds)
+        try:
+            figures = predict(parameters, output_table, code, cload, iload, vref)
+        except ValueError as error:
+            failed.append(({"code": code, "leds": leds}, str(error)))
+            continue
+        margin = min(figures["pm_deg"], figures["miller_pm_deg"])
+        if margin < worst[0]:
+            worst = (margin, {"code": code, "leds": leds})
+    return {"pm_deg": worst[0], "pm_at": worst[1], "failed": failed}

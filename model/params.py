@@ -10,7 +10,7 @@ from model.small_signal import Parameters
 
 HEADER = ("corner", "process", "vdd", "temp")
 SECTIONS = ("parameters", "output", "offset", "noise", "sources")
-OUTPUT_KEYS = ("iload", "vref", "gm3p", "gm3n", "g_out")
+OUTPUT_KEYS = ("iload", "vref", "gm3p", "gm3n", "g_out", "c_out")
 OFFSET_UNITS = ("V", "A")
 NOISE_UNITS = ("V2/Hz", "A2/Hz")
 
@@ -108,6 +108,7 @@ def _parameters(reader, data):
 
 
 def _output(reader, data):
+    known = {field.name for field in fields(Parameters)}
     rows = data["output"]
     if not isinstance(rows, list) or not rows:
         reader.fail("output", "is not a list of entries")
@@ -123,6 +124,14 @@ def _output(reader, data):
                     reader.fail(f"{where}.{key}", "is negative")
             else:
                 entry[key] = reader.positive(value, f"{where}.{key}")
+
+        # the driver's other fields at this point, where the bench gives them
+        for key, value in row.items():
+            if key in OUTPUT_KEYS:
+                continue
+            if key not in known or key in NOT_MEASURED:
+                reader.fail(f"{where}.{key}", "is no field of the node model's driver")
+            entry[key] = reader.number(value, f"{where}.{key}")
         table.append(entry)
     return table
 

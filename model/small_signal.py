@@ -26,15 +26,16 @@ class Parameters:
     damp1_cgate: float = 0.3e-12
 
     # second stage
-    gm2: float = 22e-6           # M12, N1 to the current of the PMOS mirror
-    gm2_diode: float = 100e-6    # M13, and M14 with the same size
-    c2_diode: float = 0.2e-12
-    g_damp2p: float = 12e-6      # MDP, part of M14, gate coupled to N2
-    g_damp2n: float = 11e-6      # MDN, part of the N2 sink
+    gain2: float = 0.2           # N1 to P2: M12 into the diode M13
+    tau2: float = 5e-9           # time constant of P2
+    gm2_mirror: float = 60e-6    # M14 from P2 into GP, six fingers against five of M13
+    g_damp2p: float = 12e-6      # MDP, NMOS from GP, gate coupled to GP
+    g_damp2n: float = 11e-6      # MDN, NMOS from GN, gate coupled to GN
     damp2_r: float = 800e3
     damp2_c: float = 1e-12
     damp2_cgate: float = 0.1e-12
     g2: float = 0.2e-6
+    g_gn: float = 0.2e-6         # M15 and the output devices at GN
     c_gp: float = 0.8e-12
     c_gn: float = 0.3e-12
     cm2: float = 2.5e-12
@@ -46,6 +47,7 @@ class Parameters:
     gm3p: float = 2e-3
     gm3n: float = 1.5e-3
     g_out: float = 40e-6
+    c_out: float = 0.3e-12       # drains and wire at OUT
     cgd_n: float = 20e-15
 
     # Miller network
@@ -65,6 +67,9 @@ class Parameters:
     c_diode: float = 0.3e-12
     c_sink: float = 0.4e-12
     c_sense_mirror: float = 0.2e-12
+    c_sense_gs: float = 0.8e-12  # each sensing device, gate to the shared tail
+    c_sense_gd: float = 0.15e-12  # each sensing device, gate to its drain
+    c_tail: float = 0.5e-12
 
     # load
     cload: float = 20e-12
@@ -89,7 +94,7 @@ class Parameters:
 
 STRING = tuple(f"s{i}" for i in range(1, 33))
 NODES = ("n1", "gp", "gn", "out", "x", "y", "fl", "fr", "m", "g1", "p2", "g2p", "g2n",
-         "dm", "dn", "nx") + STRING + ("ref", "fb")
+         "dm", "dn", "nx", "ts") + STRING + ("ref", "fb")
 
 
 class Network:
@@ -171,23 +176,25 @@ def build(p, code, miller_open=False):
     net.capacitor("n1", "g1", p.damp1_c)
     net.capacitor("g1", None, p.damp1_cgate)
 
-    # second stage: M12 into the PMOS mirror, M14 split with MDP, both into GP
-    fraction = p.g_damp2p / p.gm2_diode
-    net.vccs("p2", None, "n1", None, p.gm2)
-    net.conductance("p2", None, p.gm2_diode)
-    net.capacitor("p2", None, p.c2_diode)
-    net.vccs(None, "gp", None, "p2", p.gm2_diode * (1 - fraction))
-    net.vccs(None, "gp", None, "g2p", p.g_damp2p)
-    net.conductance("g2p", "p2", 1 / p.damp2_r)
+    # Second stage: M12 into the diode M13, mirrored into GP by M14. P2 meets
+    # nothing else, so its impedance level is unobservable and is set to 1 S;
+    # its gain and time constant carry M12 and M13.
+    net.vccs("p2", None, "n1", None, p.gain2)
+    net.conductance("p2", None, 1.0)
+    net.capacitor("p2", None, p.tau2)
+    net.vccs(None, "gp", None, "p2", p.gm2_mirror)
+
+    # dampers MDP and MDN, each gate coupled to its own drain and biased through a resistor
+    net.vccs("gp", None, "g2p", None, p.g_damp2p)
+    net.conductance("g2p", None, 1 / p.damp2_r)
     net.capacitor("gp", "g2p", p.damp2_c)
     net.capacitor("g2p", None, p.damp2_cgate)
-
-    # MDN, part of the sink under GN
     net.vccs("gn", None, "g2n", None, p.g_damp2n)
     net.conductance("g2n", None, 1 / p.damp2_r)
     net.capacitor("gn", "g2n", p.damp2_c)
     net.capacitor("g2n", None, p.damp2_cgate)
     net.conductance("gp", None, p.g2)
+    net.conductance("gn", None, p.g_gn)
     net.capacitor("gp", None, p.c_gp)
     net.capacitor("gn", None, p.c_gn)
 
@@ -202,6 +209,7 @@ def build(p, code, miller_open=False):
     net.conductance("out", None, p.g_out)
     net.capacitor("gp", "out", p.cm2)
     net.capacitor("gn", "out", p.cgd_n)
+    net.capacitor("out", None, p.c_out)
     net.capacitor("out", None, p.cload)
 
     # Miller network: Cc, Req, the common-gate buffer MCB and its PMOS mirror into DN
@@ -214,9 +222,14 @@ def build(p, code, miller_open=False):
     net.capacitor("dm", None, p.c_diode)
     net.vccs(None, "dn", None, "dm", p.gm_diode)
 
-    # sensing pair: MY feeds DN, MX is mirrored out of DN
-    net.vccs(None, "dn", "x", "y", p.gm_s / 2)
-    net.vccs(None, "nx", "y", "x", p.gm_s / 2)
+    # sensing pair on its shared tail TS: MSY feeds DN, MSX is mirrored out of DN
+    net.vccs("ts", "dn", "ts", "y", p.gm_s)
+    net.vccs("ts", "nx", "ts", "x", p.gm_s)
+    net.capacitor("y", "ts", p.c_sense_gs)
+    net.capacitor("x", "ts", p.c_sense_gs)
+    net.capacitor("y", "dn", p.c_sense_gd)
+    net.capacitor("x", "nx", p.c_sense_gd)
+    net.capacitor("ts", None, p.c_tail)
     net.conductance("nx", None, p.gm_sense_mirror)
     net.capacitor("nx", None, p.c_sense_mirror)
     net.vccs("dn", None, "nx", None, p.gm_sense_mirror)
@@ -344,5 +357,7 @@ def summarize(freqs, gain):
     return LoopSummary(crossings(freqs, gain))
 
 
-def with_load(p, cload, gm3p, gm3n, g_out):
-    return replace(p, cload=cload, gm3p=gm3p, gm3n=gm3n, g_out=g_out)
+def with_load(p, cload, gm3p, gm3n, g_out, c_out=None):
+    """Parameters at one load point; c_out stays as fitted unless given."""
+    return replace(p, cload=cload, gm3p=gm3p, gm3n=gm3n, g_out=g_out,
+                   c_out=p.c_out if c_out is None else c_out)

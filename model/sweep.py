@@ -23,7 +23,10 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 VREFS = (1.5, 2.7)
 PM_LIMIT = 45.0
 MAP_CORNER = "tt"
-BENCH = "signoff sim signoff/model/model.toml model --corner {corner} -j 2 --out build/model-sweep/{corner}"
+CONFIG = "signoff/arkdamp.toml"
+BENCH_NAME = "model_grid"
+ROWS = ("model_grid_phase_margin",)
+BENCH = f"signoff sim {CONFIG} {BENCH_NAME} --corner {{corner}} -j 2 --out build/model-sweep/{{corner}}"
 COLUMNS = ("corner", "vref", "code", "leds", "cload_f", "iload_a", "map_code", "allowed",
            "ugb_hz", "pm_deg", "miller_pm_deg", "noise_uvrms", "noise_largest",
            "offset_sigma_mv", "error")
@@ -53,26 +56,52 @@ def revision():
 
 # Parameters of each corner
 
+def judged_rows(corner, folder):
+    """Values of the bench's rows at this corner from signoff's spec/values.csv; fails on anything unread."""
+    path = folder / "spec" / "values.csv"
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+    except (OSError, csv.Error, UnicodeDecodeError) as error:
+        fail(f"{corner}: cannot read {path}: {error}")
+    if not rows or not {"row", "where", "value"} <= set(rows[0]):
+        fail(f"{corner}: {path} has no row, where and value columns")
+    values = {}
+    for row in rows:
+        if row["row"] in ROWS and (row["where"] or "").split()[:1] == [corner]:
+            try:
+                value = float(row["value"])
+            except ValueError:
+                fail(f"{corner}: {path}: {row['row']} has the value {row['value']!r}")
+            if not math.isfinite(value):
+                fail(f"{corner}: {path}: {row['row']} is not finite")
+            values[row["row"]] = value
+    missing = [name for name in ROWS if name not in values]
+    if missing:
+        fail(f"{corner}: {path} gives no value for {', '.join(missing)}, so the bench did not run through")
+    return values
+
+
 def run_bench(corner):
-    """Run the model bench at one corner and return its parameter file."""
+    """Run the model grid bench at one corner and return its parameter file."""
     command = BENCH.format(corner=corner)
+    folder = ROOT / "build" / "model-sweep" / corner
     log(f"{corner}: {command}")
     result = subprocess.run(shlex.split(command), cwd=ROOT, capture_output=True, text=True)
     print(result.stdout, end="", flush=True)
     print(result.stderr, end="", file=sys.stderr, flush=True)
 
     # signoff sim exits 1 for a missed row as well as for a failed run, so
-    # accept 1 only where every run gave its figures and a row was missed
-    output = result.stdout + result.stderr
-    run_failed = any(mark in output for mark in ("exited with", "gave no value", "not measured"))
-    missed_only = result.returncode == 1 and "missed" in output and not run_failed
-    if result.returncode != 0 and not missed_only:
-        fail(f"{corner}: the model bench exited with {result.returncode}")
+    # judge the run from the values it recorded
+    if result.returncode not in (0, 1):
+        fail(f"{corner}: signoff sim exited with {result.returncode}")
+    values = judged_rows(corner, folder)
+    log(f"{corner}: signoff sim exited with {result.returncode}; "
+        + ", ".join(f"{name} {value:.4g}" for name, value in values.items()))
 
-    found = sorted((ROOT / "build" / "model-sweep" / corner / "spec" / "model").rglob("parameters.json"))
+    found = sorted((folder / "spec" / BENCH_NAME).rglob("parameters.json"))
     if len(found) != 1:
-        fail(f"{corner}: expected one parameters.json under build/model-sweep/{corner}/spec/model, "
-             f"found {len(found)}")
+        fail(f"{corner}: expected one parameters.json under {folder / 'spec' / BENCH_NAME}, found {len(found)}")
     return found[0]
 
 
@@ -275,9 +304,11 @@ def main(argv):
     # parameters of each corner
     sources = []
     results = []
+    read = {}
     for corner in corners:
         path = given.get(corner) or run_bench(corner)
         header, inputs = read_corner(corner, path)
+        read[corner] = inputs
         shown = path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
         origin = "given by hand" if corner in given else "written by the model bench"
         sources.append(f"{corner}: {shown} ({origin}), {header['process']}, "
@@ -286,10 +317,19 @@ def main(argv):
         log(f"{corner}: parameters from {shown}")
         results.extend(evaluate(corner, inputs))
 
-    # table and map
+    # table and map, with the forbidden part of each corner for information
     lines = summary(results)
+    forbidden = []
+    for corner, inputs in read.items():
+        for vref in VREFS:
+            found = grid.worst_forbidden(inputs.parameters, inputs.output_table, vref)
+            at = found["pm_at"] or {"code": "-", "leds": "-"}
+            forbidden.append(f"{corner} VREF {vref:g} V: worst {found['pm_deg']:.1f} deg at code {at['code']}, "
+                             f"{at['leds']} LEDs, {len(found['failed'])} points without a crossing")
     for line in lines:
         log(line)
+    for line in forbidden:
+        log(f"forbidden part (information only) {line}")
     for line in weak_ranges(results):
         log(f"under {PM_LIMIT:g} deg: {line}")
     header_lines = [
@@ -304,6 +344,7 @@ def main(argv):
         "loop gain 1 kHz to 300 MHz; pm_deg and miller_pm_deg are the worst over every 0 dB crossing; "
         "noise 10 Hz to 1 MHz at the output",
         *[f"worst allowed {line}" for line in lines],
+        *[f"worst forbidden {line}" for line in forbidden],
     ]
     write_csv(csv_path, results, header_lines)
     log(f"wrote {csv_path}")

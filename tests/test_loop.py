@@ -290,3 +290,39 @@ wrdata t.dat t
     assert values["pm_deg"] == pytest.approx(51.9, abs=0.5)
     assert values["pm_ugb_hz"] == pytest.approx(786e3, rel=0.01)
     assert values["pm_crossings"] == 1
+
+
+# Shared wrdata reader
+
+def reader():
+    sys.path.insert(0, str(ROOT / "benches" / "lib"))
+    import loopgain
+    return loopgain
+
+
+def test_reader_raises_instead_of_exiting(tmp_path):
+    loopgain = reader()
+    path = tmp_path / "short.dat"
+    path.write_text(GOOD_LINE + " 1.00000000e+04  1.0e-01 \n")
+    with pytest.raises(loopgain.WrdataError, match="short.dat:2"):
+        loopgain.read_wrdata(path)
+    with pytest.raises(loopgain.WrdataError, match="cannot read"):
+        loopgain.read_wrdata(tmp_path / "absent.dat")
+
+
+def test_reader_takes_the_two_columns_of_a_noise_spectrum(tmp_path):
+    # .noise writes a real density: frequency and value
+    loopgain = reader()
+    path = tmp_path / "psd.dat"
+    path.write_text(" 1.0e+01  4.0e-12 \n 1.0e+02  4.0e-13 \n")
+    freqs, values = loopgain.read_wrdata(path, real=True)
+    assert freqs == [10.0, 100.0]
+    assert values == [4.0e-12, 4.0e-13]
+
+    # the same file is no complex sweep, and a complex sweep is no spectrum
+    with pytest.raises(loopgain.WrdataError, match="real and imaginary"):
+        loopgain.read_wrdata(path)
+    complex_path = tmp_path / "loop.dat"
+    complex_path.write_text(GOOD_LINE + " 1.00000000e+04  1.0e-01 0.0 \n")
+    with pytest.raises(loopgain.WrdataError, match="frequency and value"):
+        loopgain.read_wrdata(complex_path, real=True)

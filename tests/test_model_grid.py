@@ -159,3 +159,21 @@ def test_typed_case_predicts_at_a_light_load():
     print(figures)
     assert 1e5 < figures["ugb_hz"] < 5e6
     assert all(np.isfinite(list(figures.values())))
+
+
+def test_worst_forbidden_walks_only_codes_below_the_bubble(monkeypatch):
+    # same margins as above; forbidden points without a crossing are listed, not fatal
+    def fake(parameters, table, code, cload, iload, vref):
+        leds = round((cload - 20e-12) / grid.led_capacitance(grid.led_current()))
+        if code == 0 and leds == 48:
+            raise ValueError("outer loop gain never crosses 0 dB")
+        return {"ugb_hz": 1e5, "pm_deg": 60 + code - leds, "miller_pm_deg": 80 - code + leds / 2}
+    monkeypatch.setattr(grid, "predict", fake)
+    found = grid.worst_forbidden(None, None, 1.5)
+    print(found)
+
+    # code 0 with 47 LEDs and code 1 with 48 give 13, and the walk keeps the first
+    assert found["pm_deg"] == pytest.approx(13)
+    assert found["pm_at"] == {"code": 0, "leds": 47}
+    assert found["failed"] == [({"code": 0, "leds": 48}, "outer loop gain never crosses 0 dB")]
+    assert all(not grid.allowed(code, leds) for code, leds in grid.forbidden_points())

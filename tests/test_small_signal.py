@@ -10,7 +10,8 @@ from model.small_signal import (Parameters, closed_loop_poles, miller_admittance
 
 # A plain network: every parasitic tiny, so the closed forms hold
 PLAIN = replace(Parameters(), c_x=1e-18, c_y=1e-18, c_string=1e-18, c_diode=1e-18,
-                c_sink=1e-18, c_sense_mirror=1e-18, gm_diode=1e-2, gm_sink=1e-2,
+                c_sink=1e-18, c_sense_mirror=1e-18, c_sense_gs=1e-18, c_sense_gd=1e-18,
+                c_tail=1e-18, gm_diode=1e-2, gm_sink=1e-2,
                 gm_sense_mirror=1e-2, cc=5e-12, k=4.0, gm_s=150e-6, gm_cb=100e-6,
                 ra=1e3, ri=2e3, r_on=80.0)
 
@@ -64,3 +65,28 @@ def test_without_damping_the_miller_loop_has_right_half_plane_poles():
     poles = closed_loop_poles(bare, 32)
     print("right-half-plane poles", poles[poles.real > 0])
     assert np.any(poles.real > 0)
+
+
+def test_second_stage_mirror_gain_and_damper_gate():
+    # at DC the MDP gate sits on its bias, so N1 reaches GP through the gain to
+    # P2 and the mirror alone: gain2 x gm2_mirror
+    from model.small_signal import build
+    p = replace(Parameters(), gain2=0.3, gm2_mirror=120e-6)
+    net = build(p, 32)
+    index = net.index
+    free = [index[node] for node in ("p2", "g2p", "g2n")]
+    n1 = index["n1"]
+    voltages = np.linalg.solve(net.g[np.ix_(free, free)], -net.g[np.ix_(free, [n1])][:, 0])
+    v = np.zeros(len(net.index))
+    v[n1] = 1.0
+    v[free] = voltages
+    into_gp = -(net.g[index["gp"]] @ v)
+    assert into_gp == pytest.approx(0.3 * 120e-6, rel=1e-6)
+    assert v[index["g2p"]] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_output_capacitance_stays_with_the_load():
+    p = with_load(Parameters(), 1e-9, 2e-3, 1e-3, 40e-6)
+    assert p.c_out == Parameters().c_out
+    q = with_load(Parameters(), 1e-9, 2e-3, 1e-3, 40e-6, c_out=0.5e-12)
+    assert q.c_out == 0.5e-12 and q.cload == 1e-9

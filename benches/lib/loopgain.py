@@ -10,40 +10,49 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from model.loop import crossings, first_crossing, worst_margin  # noqa: E402
 
 
+class WrdataError(ValueError):
+    pass
+
+
 def fail(message):
     print(f"loopgain: {message}", file=sys.stderr)
     sys.exit(1)
 
 
-def read_wrdata(path):
-    """Frequency, real and imaginary columns as written by ngspice's wrdata."""
+def read_wrdata(path, real=False):
+    """Frequencies and values of one vector as written by ngspice's wrdata.
+
+    A complex vector (ac) has frequency, real and imaginary columns, and a real
+    one (the spectra of .noise) has frequency and value. Raises WrdataError.
+    """
+    columns = 2 if real else 3
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as error:
-        fail(f"cannot read {path}: {error.strerror}")
+        raise WrdataError(f"cannot read {path}: {error.strerror}") from None
     except UnicodeDecodeError:
-        fail(f"{path} is not a text file")
+        raise WrdataError(f"{path} is not a text file") from None
 
     freqs = []
-    gain = []
+    values = []
     for number, line in enumerate(lines, start=1):
         if not line.strip():
             continue
-        fields = line.split()
         try:
-            values = [float(field) for field in fields]
+            fields = [float(field) for field in line.split()]
         except ValueError:
-            values = []
-        if len(values) != 3:
-            fail(f"{path}:{number}: expected frequency, real and imaginary parts")
-        if not all(math.isfinite(value) for value in values):
-            fail(f"{path}:{number}: value is not finite")
-        freqs.append(values[0])
-        gain.append(complex(values[1], values[2]))
+            fields = []
+        if len(fields) != columns:
+            expected = "frequency and value" if real else "frequency, real and imaginary parts"
+            raise WrdataError(f"{path}:{number}: expected {expected}")
+        if not all(math.isfinite(field) for field in fields):
+            raise WrdataError(f"{path}:{number}: value is not finite")
+        freqs.append(fields[0])
+        values.append(fields[1] if real else complex(fields[1], fields[2]))
 
-    if not freqs:
-        fail(f"{path} holds no data")
-    return freqs, gain
+    if len(freqs) < 2:
+        raise WrdataError(f"{path} holds fewer than two points")
+    return freqs, values
 
 
 def main(argv):
@@ -54,11 +63,11 @@ def main(argv):
         fail(f"bad figure name {name!r}")
 
     # read the sweep and search every 0 dB crossing
-    freqs, gain = read_wrdata(path)
     try:
+        freqs, gain = read_wrdata(path)
         found = crossings(freqs, gain)
     except ValueError as error:
-        fail(f"{path}: {error}")
+        fail(str(error) if isinstance(error, WrdataError) else f"{path}: {error}")
     if not found:
         fail(f"{path}: loop gain never crosses 0 dB")
 

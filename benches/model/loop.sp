@@ -1,4 +1,4 @@
-* Outer loop gain of the buffer at one load point
+* Outer and Miller loop responses of the buffer at one load point
 
 .include @HEADER@
 .include @NETLIST@
@@ -21,12 +21,19 @@ xscan VDD CODE
 + SCAN15 SCAN16 SCAN17 SCAN18 SCAN19 SCAN20 SCAN21 SCAN22 SCAN23 SCAN24 SCAN25 SCAN26 SCAN27 SCAN28
 + SCAN29 SCAN30 SCAN31 scan_driver
 
-* outer loop opened at FB by voltage injection; FB is a gate, so the ratio is exact
-vinject FB OUT dc 0 ac 1
+* Closed loop with two injections, of which each run of this deck drives
+* one: the outer loop at FB, and the Miller loop by a current where its
+* current enters the input stage (FR, read through a 0 V source from MIL).
+* The undriven one is a 0 V or 0 A source, so both runs have the same
+* circuit and operating point.
+vinject FB OUT dc 0 ac @AC_OUTER@
 xdut VDD 0 VREF FB OUT IBIAS
 + SCAN0 SCAN1 SCAN2 SCAN3 SCAN4 SCAN5 SCAN6 SCAN7 SCAN8 SCAN9 SCAN10 SCAN11 SCAN12 SCAN13 SCAN14
 + SCAN15 SCAN16 SCAN17 SCAN18 SCAN19 SCAN20 SCAN21 SCAN22 SCAN23 SCAN24 SCAN25 SCAN26 SCAN27 SCAN28
-+ SCAN29 SCAN30 SCAN31 arkdamp
++ SCAN29 SCAN30 SCAN31
++ MIL FR arkdamp_core
+vprobe FR MIL dc 0
+iprobe 0 FR dc 0 ac @AC_CURRENT@
 cload OUT 0 {cload}
 iload OUT 0 {iload}
 
@@ -44,15 +51,17 @@ ac dec 30 1k 300meg
 setplot op1
 let error_mv = (v(OUT) - v(VREF))*1000
 let code_used = v(CODE)
-let level_n1 = v(xdut.xcore.N1)
-let level_gp = v(xdut.xcore.GP)
-let level_gn = v(xdut.xcore.GN)
-let level_fr = v(xdut.FR)
-let level_fl = v(xdut.xcore.FL)
-let level_x = v(xdut.xcore.xmiller.X)
-let level_y = v(xdut.xcore.xmiller.Y)
+let level_out = v(OUT)
+let level_n1 = v(xdut.N1)
+let level_gp = v(xdut.GP)
+let level_gn = v(xdut.GN)
+let level_fr = v(FR)
+let level_fl = v(xdut.FL)
+let level_x = v(xdut.xmiller.X)
+let level_y = v(xdut.xmiller.Y)
 echo "dc_error_mv = $&error_mv"
 echo "code = $&code_used"
+echo "level_out = $&level_out"
 echo "level_n1 = $&level_n1"
 echo "level_gp = $&level_gp"
 echo "level_gn = $&level_gn"
@@ -61,8 +70,13 @@ echo "level_fl = $&level_fl"
 echo "level_x = $&level_x"
 echo "level_y = $&level_y"
 
+* responses to this run's injection
 setplot ac1
-let loop_gain = -v(OUT)/v(FB)
-wrdata @NAME@.txt loop_gain
+let v_fb = v(FB)
+let v_out = v(OUT)
+let i_probe = i(vprobe)
+wrdata @NAME@_fb.txt v_fb
+wrdata @NAME@_out.txt v_out
+wrdata @NAME@_probe.txt i_probe
 .endc
 .end
