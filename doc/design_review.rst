@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice by readers who had only the specification and the plan. The first review (R1 to R14) was answered by the second revision of the plan. The second review raised four cases (S1 to S4) against that revision. A review of the first whole circuit and its CI run raised D1 to D8. The table gives each failing case, its severity, the fix or the reason for none, and the test or run that covers it.
+The plan was reviewed twice by readers who had only the specification and the plan. The first review (R1 to R14) was answered by the second revision of the plan. The second review raised four cases (S1 to S4) against that revision. A review of the first whole circuit and its CI run raised D1 to D8, and the first runs of the model bench raised D9. The table gives each failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The plan was reviewed twice by readers who had only the specification and the pl
      - serious
      - Req(0) left out 32 closed switches, and a PMOS buffer left the switches off at ss, -40 C.
      - NMOS common-gate buffer with X near 0.7 V, switches 40/0.45 (40 to 47 Ohm over corners), switch resistance counted in Req(0).
-     - row ``ugb_ratio`` at ss_cold; the model bench fits Ra, Ri and the switch resistance from the Req bank at codes 0 and 32 (run at tt, not yet in CI, listed in pending)
+     - row ``ugb_ratio`` at ss_cold; the model benches fit Ra, Ri and the switch resistance from the Req bank at codes 0 and 32 at every corner
    * - R5
      - serious
      - A 32 to 0 code change pushes several pC of switch charge through the buffer into N1 and kicks the rail.
@@ -61,7 +61,7 @@ The plan was reviewed twice by readers who had only the specification and the pl
      - minor
      - The zero formula counted Ra twice and used the sensing gm where the buffer's 1/gm belongs.
      - Z_IN = (1 + s Cc (Req + 1/gm_cb))/(s C_DMC), Req with Ra and the switches.
-     - model tests of the zero and of the network against the closed form; row ``model_phase_margin`` from the model bench, 5.15 deg at tt, not yet in CI (listed in pending)
+     - model tests of the zero and of the network against the closed form; row ``model_phase_margin`` from the model bench at every corner
    * - R11
      - minor
      - Signed figures fail a lone max, and slewing at code 32 is slow at power-up and on a reference change.
@@ -101,7 +101,7 @@ The plan was reviewed twice by readers who had only the specification and the pl
      - serious
      - Model agreement could pass at 1.5 V alone, where the output PMOS stays saturated.
      - The model bench must cover all six load points at both VREF values in each corner, with Gm3 and the output conductance taken against load current and VREF.
-     - the model bench runs the twelve points with the output table at 0.1, 1 and 5 mA and both VREF values; run at tt only, not yet in CI (listed in pending)
+     - row ``model_phase_margin``: the model bench runs the twelve points at every corner, with the driver's parameters at 0.1, 1 and 5 mA and both VREF values
    * - D1
      - serious
      - Every row's cathodes floated once its sinks stopped, so a row's capacitance and current left the rail within 100 ns. With dark rows held, each column keeps its 31 dark LEDs and the row's current decays into them instead, which changes every row-change event.
@@ -142,3 +142,8 @@ The plan was reviewed twice by readers who had only the specification and the pl
      - The output noise was 106 uVrms at typical against the stretch row's 100.
      - The contributions by device are in the design notes. No reduction was found that costs no other row, so the stretch row stays missed.
      - stretch row ``noise``
+   * - D9
+     - serious
+     - The model bench compared only the outer loop, so the model's Miller loop, which set the grid's worst margin (42.8 deg at code 32 with two LEDs at tt), was never checked against the transistors, and no planted fault moved a model figure.
+     - The model bench also simulates the transistors' Miller loop at the twelve points (current injection at the MIL/FR break, FB held by taking off its share measured in the outer run), and its figure is the larger difference of the two loops. The node model's sensing pair gained its tail node and capacitances, and the gaps in the second stage and at OUT were closed (design notes). A slip of Cm2 to a tenth is planted.
+     - rows ``model_phase_margin`` and ``model_grid_phase_margin`` at every corner; fault ``tests/faults/cm2_width.patch`` fails ``model_grid_phase_margin``. The model stays 4 to 5.6 deg optimistic on Miller-loop crossings near 0.5 to 1 MHz (47.7 deg on the transistors against 52.2 deg at the grid's worst point at tt), listed in pending

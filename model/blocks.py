@@ -112,8 +112,8 @@ def fit(start, own, names, measurements, f_max=10e6, spread=100.0):
     Every field moves within a factor of spread around its start. The other
     blocks' elements are removed, as in the block's bench. Points above f_max
     are left out: every loop crosses below a few MHz, and the blocks' response
-    towards 100 MHz (gate-drain feedthrough, distributed wells) would otherwise
-    pull the parameters that set the crossings.
+    towards 100 MHz, with feedthrough and poles that the node model leaves
+    out, would otherwise pull the parameters that set the crossings.
     """
     base = isolate(start, own)
     first = np.log([getattr(start, name) for name in names])

@@ -150,7 +150,15 @@ The six-row bench (benches/scan.sp) powers up the buffer into a panel of 32 rows
 
 ![Model phase margin over code and LED count at tt, outer and Miller loop at both VREF values (make model-sweep)](model_pm_map.png)
 
-The map and `runs/model-sweep.csv` come from `make model-sweep`, which runs the model bench at each corner (`signoff/model/model.toml`) and evaluates the fitted node model at every code and LED count. The model's outer-loop phase margin is within 5.2 deg of the transistors' at the twelve load points at every corner (5.15 deg at tt, 4.28 deg at ss_cold and 5.02 deg at ff_hot). Over the allowed region the outer loop keeps more than 91 deg, and the model's Miller loop falls to 41 to 45 deg at code 32 with one to six LEDs lit. That loop has not yet been compared with the transistors at those points; the Miller-loop bench gives 56 to 59 deg at the nearest point it runs (code 32, 20 pF, no load).
+The node model is fitted at each corner from simulations of the blocks alone: the bias tree, the input stage, the second and output stages at 0.1, 1 and 5 mA, and the Miller network at codes 0 and 32. Two benches of `signoff/arkdamp.toml` use it. The `model` bench also simulates the whole buffer's outer loop and Miller loop at the twelve load points and prints the largest difference between model and transistors (row `model_phase_margin`, at most 6 deg). The `model_grid` bench evaluates the model over the allowed part of the grid of 33 codes against 0 to 48 LEDs (row `model_grid_phase_margin`, at least 45 deg).
+
+| Corner | Outer loop, largest difference | Miller loop, largest difference | Worst allowed margin of the model |
+|---|---|---|---|
+| tt | 1.49 deg | 4.92 deg | 52.1 deg (Miller loop, code 32, 2 LEDs) |
+| ss_cold | 0.88 deg | 4.91 deg | 52.9 deg (Miller loop, code 32, 3 LEDs) |
+| ff_hot | 1.22 deg | 5.64 deg | 51.4 deg (Miller loop, code 32, 2 LEDs) |
+
+The map and `runs/model-sweep.csv` come from `make model-sweep`, which runs the `model_grid` bench at each corner and evaluates the model at every code and LED count, the forbidden part included. Over the allowed region the outer loop keeps more than 94 deg at every corner. The Miller loop is lowest at code 32 with one to six LEDs lit, where it crosses near 1 MHz. There the model is about 4.5 deg optimistic (4 to 5.6 deg at the 5 mA points of the table): at code 32 with two LEDs, 0.21 mA and VREF 1.5 V at tt the transistors give 47.7 deg against the model's 52.2 deg. Read the Miller-loop map near code 32 and few LEDs with that in mind (design notes, "Model Miller loop off the transistors at code 32").
 
 ## Changes from the 0.15 um BCD design
 

@@ -124,10 +124,10 @@ No single source dominates. The IBIAS diode's noise reaches every current in the
 
 ## Model Miller loop off the transistors at code 32
 
-The model bench compared only the outer loop at first, and the model's Miller loop fell to 42.8 deg at code 32 with two LEDs at tt (41.2 deg at ff_hot), below the grid row's 45. With the Miller loop of the transistors simulated at the twelve load points, that model missed it by up to 2.6 deg there, but only because its errors cancelled. Its Miller network fit left up to 55 dB and 162 deg between model and block (the OUT to MIL transfer alone 19 dB off at code 0), with K at 2.8 against the circuit's 4. The node model drew the sensing pair as an ideal differential stage: it had no tail node, so the gate-source capacitance of the four 300/1.5 devices to their shared tail and their gate-drain capacitance to DN and NX were missing. These couple Y and X around Req and feed Y straight into DN above a few hundred kHz, where the Miller loop crosses at light loads. The fits also weighted every point up to 100 MHz alike, so the blocks' response there (gate-drain feedthrough of M12, distributed wells) pulled the parameters that set the crossings.
+The model bench compared only the outer loop at first, and the model's Miller loop fell to 42.8 deg at code 32 with two LEDs at tt (41.2 deg at ff_hot), below the grid row's 45. Against the transistors' Miller loop at the twelve load points, a model with that Miller network came within 2.6 deg at tt, although its fit left up to 55 dB and 162 deg between model and block (the OUT to MIL transfer alone 19 dB off at code 0) and gave K = 2.8 against the circuit's 4. The node model drew the sensing pair as an ideal differential stage: it had no tail node, so the gate-source capacitance of the four 300/1.5 devices to their shared tail and their gate-drain capacitance to DN and NX were missing. These couple Y and X around Req and feed Y straight into DN above a few hundred kHz, where the Miller loop crosses at light loads. The fits also weighted every point up to 100 MHz alike, so the blocks' response there, with feedthrough and poles that the node model leaves out, pulled the parameters that set the crossings.
 
 The node model now has the tail node TS with the pair's gate-source, gate-drain and tail capacitances, fitted from the Miller network's block runs. Every block fit stops at 10 MHz. The Miller network fit then leaves 0.7 dB and 10 deg at worst (at 10 MHz) and gives K = 4.07. The gaps the bench had listed are closed as well: M14 is its own transconductance from P2 (6 fingers against 5 for M13), carried with the gain and time constant of P2, whose impedance level the blocks cannot observe. The GP damper MDP is an NMOS from GP with its gate through RDP to the bias, GN has its own conductance, and OUT its own capacitance. The driver's parameters are kept at every entry of the output table (0.1, 1 and 5 mA at both VREF values) and interpolated for each point, where before only Gm3, the output conductance and c_out were, because the second stage's and the output PMOS's small-signal values move with the load current.
 
-At tt the model now follows the transistors within 1.49 deg on the outer loop and 4.92 deg on the Miller loop over the twelve points. The Miller loop remains about 4.5 deg optimistic where it crosses near 0.5 to 1 MHz (5 mA, and code 32 with few LEDs), although every block fit is within 1 deg there. The transistors' own Miller loop at the grid's worst point, code 32 with two LEDs at 0.21 mA and VREF 1.5 V, has 47.7 deg at 1.09 MHz at tt, where the model gives 52.2 deg and the model before these changes gave 42.8 deg. The remaining gap therefore comes from coupling between blocks that the block runs hold off with ideal bias sources (VBP and IBIAS carry AC in the buffer), and it is open.
+The model now follows the transistors over the twelve points within 1.49 deg on the outer loop and 4.92 deg on the Miller loop at tt, 0.88 and 4.91 deg at ss_cold, and 1.22 and 5.64 deg at ff_hot. The Miller loop remains 4 to 5.6 deg optimistic where it crosses near 0.5 to 1 MHz (5 mA, and code 32 with few LEDs), although every block fit is within 1 deg there. The transistors' own Miller loop at the grid's worst point, code 32 with two LEDs at 0.21 mA and VREF 1.5 V, has 47.7 deg at 1.09 MHz at tt, where the model gives 52.2 deg and the model before these changes gave 42.8 deg. The remaining gap therefore comes from coupling between blocks that the block runs hold off with ideal bias sources (VBP and IBIAS carry AC in the buffer), and it is open.
 
 The Miller loop of the transistors is read from a current injection where the Miller current enters the input stage, in closed loop, with FB's share taken off through the outer run of the same point. At tt the voltage injection of the Miller-loop bench changed no margin by more than 0.01 deg at any of the twelve points, because the 1:K sink's drain at MIL has far more impedance than FR, so the bench leaves it out. Two runs of one buffer at each point cost less than the three copies of the Miller-loop bench, and less than one process with the three copies, which took 64 s against 17 s for one copy at 8.4 nF and 112 s against 27 s at 20 pF (tt, alone on the machine): the device evaluations scale with the copies, the matrix factorisation grows faster. A loop deck that started three copies from the nodesets of one transient operating point converged at code 32 but not at codes 0 and 23, as the note above found for the pm deck.
