@@ -75,7 +75,31 @@ With the row change of the pin table (5 us of blanking), the rail is 18 to 41 mV
 | 3 | row switch opened 0.2 us before the sinks stop, code to 0 with it, 5 us blanking | 77 mV |
 | 4 | sinks ramped over 2 us, row gates ramped over 2 us, 8 us blanking | 78 mV |
 
-None brings the rail within 10 mV, because each leaves one event large enough to rail N1 within a few microseconds of the turn-on. The row stays open in the pending list with its best figure.
+None brings the rail within 10 mV, because each leaves one event large enough to rail N1 within a few microseconds of the turn-on.
+
+The error at the turn-on is set by the N1 damper. M5b and M5c feed FR, so an offset of their gate G1 from VBP is an offset current at the folding node, and the input pair can only cancel it with an input error of gm5 (G1 - VBP)/gm1. In a hand run of the scan bench at tt (`signoff sim signoff/arkdamp.toml scan --corner tt -j 2`, then its run.sp copied with G1, N1, GP, GN and the damper gates saved) the error 50 ns before each turn-on follows G1:
+
+| Row turned on | Dark rows | G1 - VBP | Error at turn-on |
+|---|---|---|---|
+| 2 | floating | -53 mV | -22.6 mV |
+| 3 | floating | -122 mV | -67.3 mV |
+| 4 | floating | -82 mV | -49.4 mV |
+| 3 | held | -61 mV | -27.4 mV |
+
+G1 is pulled off VBP in two ways. When the full row's current stops, N1 sits at VDD for about 0.9 us, G1 relaxes towards VBP through RD1 during that time, and G1 lands below VBP when N1 comes back. GP also moves for good from its lit level (2.16 V at 5 mA) to its dark level (2.64 V), which kicks the GP damper gate GDP up by 0.39 V. While GDP relaxes, the GP dampers sink up to 10 uA more, N1 must stay 0.1 to 0.4 V high to make M14 supply it, and as N1 drifts back over 3 us, CD1 carries G1 below VBP with it.
+
+Six damper changes were tried in the same hand runs at tt with dark rows floating, each made in the copied netlist of the cells and none in the schematics. The clamp of attempt 8 and the limited returns of attempts 9 and 10 were behavioral sources, to test the principle before drawing it in devices:
+
+| Attempt | Change | Worst error at turn-on |
+|---|---|---|
+| 5 | two sg13_hv_pmos diodes (4/1, body to source), antiparallel across RD1 | 82.5 mV (30.6 mV held) |
+| 6 | RDP at 0.5 MOhm, GP damper corner at 160 kHz | 87.4 mV |
+| 7 | RDP at 0.25 MOhm | 68.9 mV |
+| 8 | N1 held within 0.25 V of its dark level by an ideal clamp | 1685 mV |
+| 9 | RD1 replaced by an ideal return of 1 MOhm that limits at 50 nA | 52.5 mV, G1 above VBP |
+| 10 | the same limited return for RD1, RDP and RDN | 281 mV, large-signal oscillation |
+
+The diodes across RD1 make the error larger, because they let CD1 charge through the whole N1 excursion, so G1 lands further from VBP when N1 returns, and what is left below the diodes' 0.5 V still returns through 1 MOhm. A faster GP damper gate removes the GDP tail (GDP back at its bias 2.5 us after the row ends with 0.25 MOhm) but not the windup of G1 while N1 sits at VDD. The N1 clamp shows that the second stage needs the full range of N1 to sink a full row's release, and a clamp that tracks the dark level of N1 and stays off in normal operation would have to sit about 0.4 V away to keep its leakage below the conductance of N1. The limited return stops the windup, but it leaves the dampers cut off for as long as their gates are far from their bias, and the loop then bounces for several microseconds, or oscillates when all three dampers are limited. The dampers must therefore stay linear through the large events, and a fix has to keep N1 from carrying the damper gates off their bias in the first place. None of these changes was kept, so the circuit and the other rows stand as before, and the row stays open in the pending list with its best figure.
 
 ## Reference change lit a selected row
 
@@ -103,6 +127,22 @@ Each bit slice drove its switch and its dummies through current-starved inverter
 ## Operating point still needs the transient
 
 Newton from zero fails at every small-signal bench. It also failed, through gmin and source stepping, with a nodeset on all 748 circuit nodes taken from a converged operating point of the same deck (pm at tt, 8.4 nF, 5 mA, VREF 2.7 V), so the benches keep the transient operating point, which signoff notes on each. Its cost is set by the devices evaluated at each Newton step, most of them in the Req bank's 32 bit slices (see the gate drivers above). KLU was no faster than the default solver (53.5 s against 55.8 s for a 50 us transient). The small-signal benches now stop that transient at 60 us instead of 100 us, after the power-on hold has let go and the rail has settled, which saves about a quarter of each run. A looser reltol of 1e-3, or trtol 30, would save more but makes the transient fail with too small a timestep at tt at 20 pF. The offset bench runs the same 60 us, because its figure is the operating point itself, and at 50 us it read 31 uV off its value at 100 us (tt, VREF 1.5 V). A cheaper twin for the Miller-loop bench, with the switches and resistors of the Req bank but no dummies, cut that bench's cost but put the measured copies 0.1 to 1 V off the twin's rail (tt): the leakage of the dummies' junctions moves the offset by microvolts, and the open-loop copies amplify that, so the twin stays an exact copy. A longer largest timestep (1 us or 2 us instead of 400 ns) left the six-row frame no faster, because its timesteps are set by the truncation error at the row changes.
+
+Where that transient spends its time was measured with `rusage` on copies of the offset deck at tt (20 pF, code 16, extracted core). Device evaluation takes 28 of its 35 s, over 9490 Newton iterations. Of the 1937 accepted timepoints, about 1300 fall in the 5 us after the power-on hold lets go, where the rail rings at about 3 MHz with 250 mV peak to peak. During the hold N1 sits near 0.4 V, while G1 is held at VBP through RD1, so CD1 charges to about 1.8 V. When the hold lets go, N1 returns to its level and carries G1 about 1.8 V above VBP, which cuts the N1 damper off until RD1 has discharged CD1, and N1 swings from rail to rail meanwhile. The GP and GN damper gates are kicked off their bias in the same way, by 0.4 V and 1.7 V. In a hand run on the schematic where an ideal 1 kOhm tied G1 to N1 until the hold let go, the rail rose without ringing, though about 5 us later and more slowly, and a 30 us transient from zero needed 1810 timepoints instead of 2994. The same windup sets the error at LED turn-on (see above).
+
+Seven cheaper routes to the same operating point were tried by hand on these decks, and none was kept:
+
+| Attempt | Result |
+|---|---|
+| trapezoidal integration, 1.2 us step | 32 to 42% faster, but the transient failed with too small a timestep at the Miller-loop bench (20 pF), the outer-loop bench (4.2 nF, 5 mA) and four offset samples at VREF 2.7 V |
+| trapezoidal integration with xmu 0.4 | failed at 20 pF as well |
+| gear with a 1.2 us step | no faster, since truncation error sets the step |
+| plain Newton with one hold device removed, or BOK tied to VDD through 1 GOhm | converged in 5 to 7 s on the schematic with the same offset within 0.2 uV, but not with the extracted core |
+| rshunt of 1e12 on every node | converged on the schematic (2 uV off) but moved the extracted core's offset by 77 uV, and 1e13 failed |
+| a 40 us transient for the AC benches | 10% faster, but the phase margin moved by 0.2 deg and the rail was 1.3 mV off (tt, 8.4 nF) |
+| KLU, or device bypass | KLU took more iterations (89 s against 76 s, Miller-loop bench at 8.4 nF), and bypass changed nothing |
+
+Closing the measured copies of the Miller-loop bench through their own output until 45 us, and only then driving FB from the twin, gave exactly the same figures but only 9% less time, so the bench keeps the twin from the start.
 
 ## Output noise above the stretch row
 
