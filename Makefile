@@ -27,7 +27,7 @@ $(VENV)/.installed: requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	touch $@
 
-BENCHES := pm inner ugb offset loadreg step iq noise scan frame stress startup
+BENCHES := pm inner ugb offset loadreg step iq noise scan frame stress startup model model_grid
 
 # run every bench of the whole buffer at the typical corner and print the table
 sim: netlist

@@ -133,7 +133,7 @@ You need ngspice, xschem, KLayout, GNU make, Python 3 and the `signoff` command,
 | `make layout-png` | draws the core and writes its picture, `doc/core_layout.png` |
 | `make check` | netlists, draws the core, runs the Python tests, runs `signoff run -j 8` on each configuration in `signoff/` and prints `signoff/pending` |
 | `make crossings` | runs the short benches once at the crossings of the specification's ranges and writes `runs/crossings.md` |
-| `make model-sweep` | runs the model bench at the three corners (`signoff/model/model.toml`, outside CI) and sweeps the model over every code and LED count into `runs/model-sweep.csv` and `doc/model_pm_map.png` |
+| `make model-sweep` | runs the `model_grid` bench at the three corners and sweeps the fitted model over every code and LED count, the forbidden part included, into `runs/model-sweep.csv` and `doc/model_pm_map.png` |
 | `make plots` | runs pm, step and scan at typical and draws the datasheet's plots into `doc/` |
 
 `make check` is the test command that CI runs (`.ci/run`).
