@@ -365,12 +365,11 @@ def input_stage():
     # place the G1 return switches, the N1 flag load and the logic PMOS in the same well
     y = 105.0
     row = Row(sheet, {"E": y - BAR, "HOLDB": y - BAR - 0.6, "VBP": y - BAR - 1.2, "DH": y - BAR - 1.8,
-                      "HOLD": y - BAR - 2.4, "RS": y + 0.3, "G1": y + 0.9, "N1": y + 1.5,
-                      "DH#p": y + 2.1, "E#p": y + 2.7, "HOLDB#p": y + 3.3, "VBP#s": y + 3.9})
+                      "HOLD": y - BAR - 2.4, "RS": y + 0.3, "DH#p": y + 0.9, "E#p": y + 1.5,
+                      "HOLDB#p": y + 2.1, "VBP#s": y + 2.7})
     placements = [
         (2.0, SWITCH_HOLD_W, SWITCH_HOLD_L, ["RS", "VBP#s"], "E"),
         (5.0, SWITCH_HOLD_W, SWITCH_HOLD_L, ["RS", "VBP#s"], "HOLDB"),
-        (8.0, SWITCH_HOLD_W, SWITCH_HOLD_L, ["G1", "N1"], "HOLDB"),
         (11.0, REPLICA_LOAD_W, REPLICA_LOAD_L, ["DH#p", "VDD"], "VBP"),
         (17.0, LOGIC_W, LOGIC_L, ["E#p", "VDD"], "DH"),
         (20.0, LOGIC_W, LOGIC_L, ["HOLDB#p", "VDD"], "HOLD"),

@@ -208,13 +208,4 @@ C {lab_pin.sym} 2920 970 0 1 {name=l233 lab=VBP}
 C {lab_pin.sym} 2920 1000 0 1 {name=l234 lab=VDD}
 T {closes the G1 return through the hold,
 whatever the N1 flag says} 2960 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2900 1200 0 0 {name=MTG l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2920 1230 0 1 {name=l235 lab=G1}
-C {lab_pin.sym} 2880 1200 0 0 {name=l236 lab=HOLDB}
-C {lab_pin.sym} 2920 1170 0 1 {name=l237 lab=N1}
-C {lab_pin.sym} 2920 1200 0 1 {name=l238 lab=VDD}
-T {Ties G1 to N1 through the hold, so CD1 is near
-0 V when the hold lets go. Without it N1 sits
-off its level while G1 sits at VBP, and at the
-release G1 lands 1.8 V off VBP and the rail rings.} 2960 1180 0 0 0.2 0.2 {}
 C {ipin.sym} -200 -180 0 0 {name=p12 lab=HOLD}

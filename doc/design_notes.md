@@ -140,7 +140,43 @@ Attempt 11 alone leaves N1 0.1 V high at the turn-on while GDP relaxes, and the 
 
 A frozen damper gate is a latch risk. If the frozen offset holds N1 beyond a threshold, the return never closes. This is what held the rail low in attempts 15 and 16.
 
-Attempt 17 meets the turn-on row in both conditions at tt and ff_hot and with dark rows floating at ss_cold. Its worst row end is 6.7 mV, at ss_cold with dark rows floating. With dark rows held at ss_cold, the run stopped at 34.5 us with a timestep too small in the LED model, before any row event, where the same run without the change completes (19.5 mV). N1 sits below the lower threshold through the power-on hold, so G1 stays frozen from power-up. When the freeze lets go at 34 us, G1 lands 0.29 V above VBP and the rail rises 0.14 V past VREF. The lower freeze must therefore be bounded in time, or kept off during the power-on hold, before the change can go into the schematics. The layout of the input stage and the other rows follow after that. None of these changes is in the schematics yet.
+Attempt 17 meets the turn-on row in both conditions at tt and ff_hot and with dark rows floating at ss_cold. Its worst row end is 6.7 mV, at ss_cold with dark rows floating. With dark rows held at ss_cold, the run stopped at 34.5 us with a timestep too small in the LED model, before any row event, where the same run without the change completes (19.5 mV). N1 sits below the lower threshold through the power-on hold, so G1 stays frozen from power-up. When the freeze lets go at 34 us, G1 lands 0.29 V above VBP and the rail rises 0.14 V past VREF. The lower freeze must therefore be bounded in time, or kept off during the power-on hold.
+
+Attempts 18 to 21 bring the power-on hold into the input stage. The second stage passes HOLD, an inverted copy of BOK, to the input stage, where MSK closes the G1 return through the hold whatever the N1 flag says. The hand runs are made as for attempts 11 to 17, on the schematic of the input stage, with dark rows held, and also give the time at which the rail is last more than 10 mV from VREF before the first code change (VDD ramps over 10 us from 0, the hold lets go near 20 us). The same copy with no change settles at 36 us at tt.
+
+| Attempt | Change | Held, rows 1 to 4 | Rail settled |
+|---|---|---|---|
+| 18 | 17 with HOLD, MSK, and a PMOS (MTG, 2/1) that ties G1 to N1 while HOLD is high | 4.48 mV at tt | 62 us at tt |
+| 19 | 18 without the lower N1 flag: one replica device on 240 um of rppd, an inverter in place of the NAND gate | 8.59 mV at tt, 9.03 mV at ss_cold | 37.9 us at tt, no latch at ff_hot in the scan bench |
+| 20 | 19 with MKP and MKN driven from a buffered copy of HOLD | 8.58 mV at tt | 37.7 us at tt |
+| 21 | 19 without MTG | 8.60 mV at tt, 10.21 mV at ss_cold, 7.34 mV at ff_hot (extracted input stage) | 40 us at tt, 37 us at ss_cold, 34 us at ff_hot |
+
+In attempt 18 MTG holds N1 at 2.09 V through the hold, 0.17 V below its dark level at tt, so the lower flag trips as soon as the hold lets go. The frozen G1 then follows N1 down, M5b and M5c feed FR with all the current that the input pair can steer away, and N1 stays within 0.2 V of where it was. The loop cannot ask for the rail, which rose 20 us later than without the change. A freeze holds N1 near the level it had when it froze, and this is harmless only while that level lies outside the flag's own band. Attempt 19 therefore drops the lower flag. With MTG its start-up at tt has no ring: the rail rises from 25 to 30 us, overshoots 166 mV and settles at 37.9 us, with 113 timepoints in the 10 us after the release. Driving MKP and MKN from a buffered copy of HOLD (attempt 20) changed nothing, because GN falls over 5 us after the hold lets go, slowed by its 7 uA sink and not by MKN.
+
+Attempt 19 was drawn and run through the scan bench with the extracted input stage (`signoff sim signoff/arkdamp.toml scan --corner C -j 1`). It met the turn-on row at tt (8.53 mV held, 5.53 mV floating) and missed it by 0.26 mV at ss_cold (10.26 mV held, 9.05 mV floating), but at ff_hot the rail never left VSS. There N1 has its level at 2.26 V against a VBP of 2.66 V, and MTG holds N1 where M5b and M5c replace the steered tail current, 0.19 V below VBP, which is above the upper threshold. The upper flag trips when the hold lets go, and the freeze then holds N1 above the threshold for good, with GP at 3.36 V. The tie to N1 puts CD1 near 0 V only where the dark level of N1 lies near VBP, as at tt. Without MTG (attempt 21) the rail comes up at all three corners, but G1 again lands above VBP when the hold lets go (1.2 V at tt), so the ring after the hold and its share of the operating-point transient stay as before.
+
+With attempt 21 and the extracted input stage, the scan bench reads 8.60 mV held and 5.41 mV floating at tt, 10.21 mV held and 8.50 mV floating at ss_cold, and 7.34 mV held and 5.63 mV floating at ff_hot, against 79, 57 and 77 mV before. The held run at ss_cold misses the row by 0.21 mV. Its worst row in the hand run follows a dark row, so the error there comes from the dip when a row switch closes onto a held line, which is the event that the lower flag covered in attempt 18. The lower flag can come back once its freeze is bounded in time, for example by a node that a small current charges while the flag is set, so that a start-up after the hold is not mistaken for a dip.
+
+Attempt 21 is the circuit now in the schematics and the drawn input stage:
+
+| Device | Cell | Size | Purpose |
+|---|---|---|---|
+| MRH, RR | input_stage | NMOS 1/20, rppd 0.5/240 | replica of M12 and R12 at a quarter of their current, gate on N1 |
+| MLH | input_stage | PMOS 7/4 on VBP | 3.5 uA load, so DH falls once N1 is 0.12 to 0.15 V above its level |
+| MEP, MEN | input_stage | 0.5/1 | inverter from DH to E |
+| MSH | input_stage | PMOS 2/1 | opens the return of RD1 to VBP while E is high |
+| MHP, MHN | input_stage | 0.5/1 | inverter from HOLD to HOLDB |
+| MSK | input_stage | PMOS 2/1 | closes the return of RD1 while HOLD is high |
+| MFP, MFN | second_stage | PMOS 4/4 off P2, NMOS 2.3/4 on IBIAS | FH rises once the M12 current passes about 1.16 times its level |
+| MRP, MRN | second_stage | NMOS 0.5/8 | pull GDP and GDN to IBIAS while FH is high |
+| MBP, MBI | second_stage | PMOS 2/0.45, NMOS 0.3/10 | HOLD, the inverse of BOK, falls near BOK = 2.45 V at tt, where MKP starts to let GP go |
+
+| Port | Cell | Direction | Function |
+|---|---|---|---|
+| HOLD | second_stage | output | high while the power-on hold keeps the rail dark |
+| HOLD | input_stage | input | closes the G1 return while high |
+
+The GP and GN damper gates get no treatment through the hold. GDN is kicked about 1.2 V below its bias when GN falls from VDD to its level after the hold, but the damper gates are back at their bias within 4 us, long before the first row, and GP falls over several microseconds, which kicks GDP by less than 0.2 V.
 
 ## Reference change lit a selected row
 
