@@ -19,9 +19,7 @@ rplus PLUS VREF 1k
 vminus MINUS 0 dc {vref} ac 0.5 180
 rminus MINUS FB 1k
 vn1 N1 0 2.1
-
-* power-on hold released
-xdut VDD 0 VREF FB N1 FL FR IBIAS VBP VCN VCP 0 input_stage
+xdut VDD 0 VREF FB N1 FL FR IBIAS VBP VCN VCP input_stage
 
 .control
 set num_threads=1

@@ -14,12 +14,6 @@ MIRROR_W, MIRROR_L = 10.0, 8.0
 CD1_W, CD1_L = 36.0, 36.0
 RD1_W, RD1_L = 0.5, 1900.0
 RD1_SEGMENTS = 38
-SWITCH_HOLD_W, SWITCH_HOLD_L = 2.0, 1.0
-REPLICA_W, REPLICA_L = 1.0, 20.0
-REPLICA_LOAD_W, REPLICA_LOAD_L = 7.0, 4.0
-LOGIC_W, LOGIC_L = 0.5, 1.0
-RR_W, RR_L = 0.5, 240.0
-RR_SEGMENTS = 6
 
 # Req bank sizes (um)
 SEGMENT_W, SEGMENT_L = 1.0, 12.5
@@ -155,19 +149,17 @@ class Row:
 
     def finish(self, columns=None):
         columns = self.sheet.columns if columns is None else columns
-        for key, y in self.heights.items():
-            # a second lane of one net in the same row is keyed NET#suffix
-            net = key.split("#")[0]
+        for net, y in self.heights.items():
             if net in self.rails:
                 continue
-            xs = list(self.points[key])
+            xs = list(self.points[net])
             if net in columns:
                 x = columns[net]
                 xs.append(x)
                 self.sheet.square("Via2", x, y, VIA)
                 self.sheet.column_y.setdefault(net + self.tag, []).append(y)
             if not xs:
-                raise RuntimeError(f"lane {key} has no device")
+                raise RuntimeError(f"lane {net} has no device")
             x1, x2 = min(xs) - PAD / 2, max(xs) + PAD / 2
             if x2 - x1 < 0.6:
                 x2 = x1 + 0.6
@@ -269,7 +261,7 @@ def input_stage():
 
     # reserve a channel of Metal3 columns right of the transistors
     nets = ["VSS", "VDD", "TAIL", "FL", "FR", "M", "AL", "AR", "FB", "VREF", "IBIAS", "VCN", "VCP",
-            "VBP", "G1", "N1", "RS", "SR", "DH", "E", "HOLD", "HOLDB"]
+            "VBP", "G1", "N1"]
     for k, net in enumerate(nets):
         sheet.column(net, 62.0 + 0.8 * k)
     right = 61.0
@@ -360,47 +352,16 @@ def input_stage():
         else:
             mos(sheet, row, "pmos", x, y, PCASCODE_W, PCASCODE_L, 1, ["N1", "FR"], "VCP")
     row.finish()
-    tie = tap(sheet, "ntap", 0.0, right, 100.5, "VDD", column=sheet.columns["VDD"])
-
-    # place the G1 return switches, the N1 flag load and the logic PMOS in the same well
-    y = 105.0
-    row = Row(sheet, {"E": y - BAR, "HOLDB": y - BAR - 0.6, "VBP": y - BAR - 1.2, "DH": y - BAR - 1.8,
-                      "HOLD": y - BAR - 2.4, "RS": y + 0.3, "DH#p": y + 0.9, "E#p": y + 1.5,
-                      "HOLDB#p": y + 2.1, "VBP#s": y + 2.7})
-    placements = [
-        (2.0, SWITCH_HOLD_W, SWITCH_HOLD_L, ["RS", "VBP#s"], "E"),
-        (5.0, SWITCH_HOLD_W, SWITCH_HOLD_L, ["RS", "VBP#s"], "HOLDB"),
-        (11.0, REPLICA_LOAD_W, REPLICA_LOAD_L, ["DH#p", "VDD"], "VBP"),
-        (17.0, LOGIC_W, LOGIC_L, ["E#p", "VDD"], "DH"),
-        (20.0, LOGIC_W, LOGIC_L, ["HOLDB#p", "VDD"], "HOLD"),
-    ]
-    for x, w, l, stripes, gate in placements:
-        mos(sheet, row, "pmos", x, y, w, l, 1, stripes, gate, (tie, {"VDD"}))
-    row.finish()
-
-    # place the N1 replica and the logic NMOS over their own substrate tap
-    well_top = 113.2
-    tie = tap(sheet, "ptap", 0.0, right, 115.5, "VSS", column=sheet.columns["VSS"])
-    y = 118.5
-    row = Row(sheet, {"N1": y - BAR, "DH": y - BAR - 0.6, "HOLD": y - BAR - 1.2, "SR": y + 0.3,
-                      "DH#n": y + 0.9, "E#n": y + 1.5, "HOLDB#n": y + 2.1})
-    placements = [
-        (2.0, REPLICA_W, REPLICA_L, ["DH#n", "SR"], "N1"),
-        (25.0, LOGIC_W, LOGIC_L, ["E#n", "VSS"], "DH"),
-        (28.0, LOGIC_W, LOGIC_L, ["HOLDB#n", "VSS"], "HOLD"),
-    ]
-    for x, w, l, stripes, gate in placements:
-        mos(sheet, row, "nmos", x, y, w, l, 1, stripes, gate, (tie, {"VSS"}))
-    row.finish()
+    tap(sheet, "ntap", 0.0, right, 100.5, "VDD", column=sheet.columns["VDD"])
 
     # cover the transistors with well and thick oxide
-    sheet.box("NWell", -1.0, 52.4, right + 1.0, well_top)
-    sheet.box("ThickGateOx", -1.2, -1.2, right + 1.2, 122.0)
+    sheet.box("NWell", -1.0, 52.4, right + 1.0, 102.3)
+    sheet.box("ThickGateOx", -1.2, -1.2, right + 1.2, 103.0)
 
     # split RD1 into equal series segments joined as a serpentine, because the PCell's own
     # serial segments fail to build; LVS merges the pieces back into one resistor
     segment = RD1_L / RD1_SEGMENTS
-    x0, y0, pitch = 82.0, 2.0, 1.5
+    x0, y0, pitch = 76.0, 2.0, 1.5
     heads = [rppd_upright(sheet, x0 + k * pitch, y0, RD1_W, segment) for k in range(RD1_SEGMENTS)]
     for k in range(RD1_SEGMENTS - 1):
         end = 1 if k % 2 == 0 else 0
@@ -410,34 +371,16 @@ def input_stage():
     (xg, yg) = heads[-1][0]
     if RD1_SEGMENTS % 2:
         raise RuntimeError("RD1 needs an even segment count so that both ends lie at the bottom")
-    bias = Row(sheet, {"RS": 1.0, "G1": 0.3})
-    for (hx, hy), net in (((xv, yv), "RS"), ((xg, yg), "G1")):
+    bias = Row(sheet, {"VBP": 1.0, "G1": 0.3})
+    for (hx, hy), net in (((xv, yv), "VBP"), ((xg, yg), "G1")):
         lane_y = bias.heights[net]
         sheet.box("Metal1", hx - 0.15, lane_y - 0.15, hx + 0.15, hy + 0.1)
         sheet.via(1, hx, lane_y)
         bias.hit(net, hx)
     bias.finish()
 
-    # fold RR the same way beyond RD1, with both ends at the bottom
-    segment = RR_L / RR_SEGMENTS
-    x0 = x0 + RD1_SEGMENTS * pitch + 1.5
-    heads = [rppd_upright(sheet, x0 + k * pitch, y0, RR_W, segment) for k in range(RR_SEGMENTS)]
-    for k in range(RR_SEGMENTS - 1):
-        end = 1 if k % 2 == 0 else 0
-        (xa, ya), (xb, _) = heads[k][end], heads[k + 1][end]
-        sheet.box("Metal1", xa - 0.23, ya - 0.15, xb + 0.23, ya + 0.15)
-    if RR_SEGMENTS % 2:
-        raise RuntimeError("RR needs an even segment count so that both ends lie at the bottom")
-    replica = Row(sheet, {"SR": -0.5, "VSS": -1.2})
-    for (hx, hy), net in ((heads[0][0], "SR"), (heads[-1][0], "VSS")):
-        lane_y = replica.heights[net]
-        sheet.box("Metal1", hx - 0.15, lane_y - 0.15, hx + 0.15, hy + 0.1)
-        sheet.via(1, hx, lane_y)
-        replica.hit(net, hx)
-    replica.finish()
-
     # place CD1 with N1 on the top plate and G1 on the bottom plate
-    cx, cy = 83.6, 56.0
+    cx, cy = 77.6, 56.0
     sheet.pcell("cmim", {"w": f"{CD1_W:g}u", "l": f"{CD1_L:g}u"}, cx, cy)
     plates = Row(sheet, {"G1": cy + CD1_L / 2, "N1": cy + CD1_L + 2.2})
     sheet.box("Metal5", cx - 2.6, cy + CD1_L / 2 - 2.0, cx - 0.6, cy + CD1_L / 2 + 2.0)
@@ -453,7 +396,7 @@ def input_stage():
 
     # draw the columns and label the ports
     sheet.draw_columns()
-    for net in ["VDD", "VSS", "VREF", "FB", "N1", "FL", "FR", "IBIAS", "VBP", "VCN", "VCP", "HOLD"]:
+    for net in ["VDD", "VSS", "VREF", "FB", "N1", "FL", "FR", "IBIAS", "VBP", "VCN", "VCP"]:
         x = sheet.columns[net]
         y = max(sheet.column_y[net])
         sheet.label("Metal3", x - LANE / 2, y - 0.6, x + LANE / 2, y + LANE / 2, net)

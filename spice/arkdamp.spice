@@ -8,8 +8,8 @@
 + SCAN29 SCAN30 SCAN31
 + MIL FR
 xbias VDD VSS IBIAS VBP VCN VCP VBA VBB VBX bias_tree
-xinput VDD VSS VREF FB N1 FL FR IBIAS VBP VCN VCP HOLD input_stage
-xsecond VDD VSS N1 GP GN IBIAS HOLD second_stage
+xinput VDD VSS VREF FB N1 FL FR IBIAS VBP VCN VCP input_stage
+xsecond VDD VSS N1 GP GN IBIAS second_stage
 xoutput VDD VSS GP GN OUT VBA VBB output_stage
 xmiller VDD VSS OUT MIL FL IBIAS VBP VBX
 + SCAN0 SCAN1 SCAN2 SCAN3 SCAN4 SCAN5 SCAN6 SCAN7 SCAN8 SCAN9 SCAN10 SCAN11 SCAN12 SCAN13 SCAN14

@@ -97,7 +97,7 @@ C {lab_pin.sym} 1300 830 0 1 {name=l66 lab=G1}
 T {1.9 pF couples N1 to the damper gates} 1360 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1600 800 0 0 {name=RD1 w=0.5u l=1900u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 770 0 1 {name=l67 lab=G1}
-C {lab_pin.sym} 1600 830 0 1 {name=l68 lab=RS}
+C {lab_pin.sym} 1600 830 0 1 {name=l68 lab=VBP}
 T {1 MOhm, corner 80 kHz with CD1} 1660 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1000 0 0 {name=M6l l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1030 0 1 {name=l69 lab=M}
@@ -153,59 +153,3 @@ C {ipin.sym} -200 -260 0 0 {name=p8 lab=IBIAS}
 C {ipin.sym} -200 -240 0 0 {name=p9 lab=VBP}
 C {ipin.sym} -200 -220 0 0 {name=p10 lab=VCN}
 C {ipin.sym} -200 -200 0 0 {name=p11 lab=VCP}
-T {G1 return, frozen while N1 is high} 2000 700 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 800 0 0 {name=MSH l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 830 0 1 {name=l201 lab=RS}
-C {lab_pin.sym} 1980 800 0 0 {name=l202 lab=E}
-C {lab_pin.sym} 2020 770 0 1 {name=l203 lab=VBP}
-C {lab_pin.sym} 2020 800 0 1 {name=l204 lab=VDD}
-T {opens RD1 while E is high, so G1 keeps
-its offset from VBP through a row end} 2060 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1000 0 0 {name=MRH l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 970 0 1 {name=l205 lab=DH}
-C {lab_pin.sym} 1980 1000 0 0 {name=l206 lab=N1}
-C {lab_pin.sym} 2020 1030 0 1 {name=l207 lab=SR}
-C {lab_pin.sym} 2020 1000 0 1 {name=l208 lab=VSS}
-T {M12 and R12 at a quarter of their current} 2060 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2000 1200 0 0 {name=RR w=0.5u l=240u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2000 1170 0 1 {name=l209 lab=SR}
-C {lab_pin.sym} 2000 1230 0 1 {name=l210 lab=VSS}
-T {124 kOhm, four times R12} 2060 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1400 0 0 {name=MLH l=4u w=7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 1430 0 1 {name=l211 lab=DH}
-C {lab_pin.sym} 1980 1400 0 0 {name=l212 lab=VBP}
-C {lab_pin.sym} 2020 1370 0 1 {name=l213 lab=VDD}
-C {lab_pin.sym} 2020 1400 0 1 {name=l214 lab=VDD}
-T {3.5 uA from VBP against the replica's
-3 uA, so DH falls once N1 is about
-0.12 V above its level} 2060 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1600 0 0 {name=MEP l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 1630 0 1 {name=l215 lab=E}
-C {lab_pin.sym} 1980 1600 0 0 {name=l216 lab=DH}
-C {lab_pin.sym} 2020 1570 0 1 {name=l217 lab=VDD}
-C {lab_pin.sym} 2020 1600 0 1 {name=l218 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2300 1600 0 0 {name=MEN l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 1570 0 1 {name=l219 lab=E}
-C {lab_pin.sym} 2280 1600 0 0 {name=l220 lab=DH}
-C {lab_pin.sym} 2320 1630 0 1 {name=l221 lab=VSS}
-C {lab_pin.sym} 2320 1600 0 1 {name=l222 lab=VSS}
-T {inverter, so MSH sees a full swing} 2360 1580 0 0 0.2 0.2 {}
-T {power-on hold} 2900 700 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2900 800 0 0 {name=MHP l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2920 830 0 1 {name=l223 lab=HOLDB}
-C {lab_pin.sym} 2880 800 0 0 {name=l224 lab=HOLD}
-C {lab_pin.sym} 2920 770 0 1 {name=l225 lab=VDD}
-C {lab_pin.sym} 2920 800 0 1 {name=l226 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3200 800 0 0 {name=MHN l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3220 770 0 1 {name=l227 lab=HOLDB}
-C {lab_pin.sym} 3180 800 0 0 {name=l228 lab=HOLD}
-C {lab_pin.sym} 3220 830 0 1 {name=l229 lab=VSS}
-C {lab_pin.sym} 3220 800 0 1 {name=l230 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2900 1000 0 0 {name=MSK l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2920 1030 0 1 {name=l231 lab=RS}
-C {lab_pin.sym} 2880 1000 0 0 {name=l232 lab=HOLDB}
-C {lab_pin.sym} 2920 970 0 1 {name=l233 lab=VBP}
-C {lab_pin.sym} 2920 1000 0 1 {name=l234 lab=VDD}
-T {closes the G1 return through the hold,
-whatever the N1 flag says} 2960 980 0 0 0.2 0.2 {}
-C {ipin.sym} -200 -180 0 0 {name=p12 lab=HOLD}

@@ -186,46 +186,3 @@ C {ipin.sym} -200 -360 0 0 {name=p3 lab=N1}
 C {iopin.sym} -200 -340 0 0 {name=p4 lab=GP}
 C {iopin.sym} -200 -320 0 0 {name=p5 lab=GN}
 C {ipin.sym} -200 -300 0 0 {name=p6 lab=IBIAS}
-T {damper gate reset} 300 1520 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 1600 0 0 {name=MFP l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 1630 0 1 {name=l301 lab=FH}
-C {lab_pin.sym} 280 1600 0 0 {name=l302 lab=P2}
-C {lab_pin.sym} 320 1570 0 1 {name=l303 lab=VDD}
-C {lab_pin.sym} 320 1600 0 1 {name=l304 lab=VDD}
-T {one mirror unit, a fifth of the M12 current} 360 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 1600 0 0 {name=MFN l=4u w=2.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 1570 0 1 {name=l305 lab=FH}
-C {lab_pin.sym} 580 1600 0 0 {name=l306 lab=IBIAS}
-C {lab_pin.sym} 620 1630 0 1 {name=l307 lab=VSS}
-C {lab_pin.sym} 620 1600 0 1 {name=l308 lab=VSS}
-T {FH rises once the M12 current passes
-about 1.16 times its level, as at a row end} 660 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 1800 0 0 {name=MRP l=8u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 1770 0 1 {name=l309 lab=GDP}
-C {lab_pin.sym} 280 1800 0 0 {name=l310 lab=FH}
-C {lab_pin.sym} 320 1830 0 1 {name=l311 lab=IBIAS}
-C {lab_pin.sym} 320 1800 0 1 {name=l312 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 1800 0 0 {name=MRN l=8u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 1770 0 1 {name=l313 lab=GDN}
-C {lab_pin.sym} 580 1800 0 0 {name=l314 lab=FH}
-C {lab_pin.sym} 620 1830 0 1 {name=l315 lab=IBIAS}
-C {lab_pin.sym} 620 1800 0 1 {name=l316 lab=VSS}
-T {Pull GDP and GDN to their bias while FH is high.
-GP moves for good from its lit to its dark level
-at a row end, and the kicked damper gates would
-load N1 for 3 us while they relax through RDP and RDN.
-Long and narrow, so they stay off while FH is low.} 660 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1600 0 0 {name=MBP l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 1630 0 1 {name=l317 lab=HOLD}
-C {lab_pin.sym} 1180 1600 0 0 {name=l318 lab=BOK}
-C {lab_pin.sym} 1220 1570 0 1 {name=l319 lab=VDD}
-C {lab_pin.sym} 1220 1600 0 1 {name=l320 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1600 0 0 {name=MBI l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 1570 0 1 {name=l321 lab=HOLD}
-C {lab_pin.sym} 1480 1600 0 0 {name=l322 lab=BOK}
-C {lab_pin.sym} 1520 1630 0 1 {name=l323 lab=VSS}
-C {lab_pin.sym} 1520 1600 0 1 {name=l324 lab=VSS}
-T {HOLD for the input stage. The weak NMOS puts
-the threshold near 2.45 V at tt, so HOLD falls
-when MKP starts to let GP go.} 1560 1580 0 0 0.2 0.2 {}
-C {opin.sym} -200 -280 0 0 {name=p7 lab=HOLD}

@@ -31,7 +31,7 @@ cgpac GPAC GP 1
 vgnac GNAC 0 dc 0 ac 0
 cgnac GNAC GN 1
 
-xsecond VDD 0 N1 GP GN IBIAS HOLD second_stage
+xsecond VDD 0 N1 GP GN IBIAS second_stage
 xoutput VDD 0 GP GN OUT VBA VBB output_stage
 
 .option method=gear reltol=1e-4

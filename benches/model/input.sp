@@ -32,10 +32,10 @@ cfrac FRAC FR 1a
 * N1 held at its level in the buffer, loaded by the second stage
 vn1 N1H 0 dc {level_n1} ac 0
 rn1 N1H N1 1m noisy=0
-xdut VDD 0 VREF FB N1 FL FR IBIAS VBP VCN VCP HOLD input_stage
+xdut VDD 0 VREF FB N1 FL FR IBIAS VBP VCN VCP input_stage
 vgp GP 0 {level_gp}
 vgn GN 0 {level_gn}
-xload VDD 0 N1 GP GN IBIAS HOLD second_stage
+xload VDD 0 N1 GP GN IBIAS second_stage
 
 .option method=gear reltol=1e-4
 .control

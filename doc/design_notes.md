@@ -157,7 +157,7 @@ Attempt 19 was drawn and run through the scan bench with the extracted input sta
 
 With attempt 21 and the extracted input stage, the scan bench reads 8.60 mV held and 5.41 mV floating at tt, 10.21 mV held and 8.50 mV floating at ss_cold, and 7.34 mV held and 5.63 mV floating at ff_hot, against 79, 57 and 77 mV before. The held run at ss_cold misses the row by 0.21 mV. Its worst row in the hand run follows a dark row, so the error there comes from the dip when a row switch closes onto a held line, which is the event that the lower flag covered in attempt 18. The lower flag can come back once its freeze is bounded in time, for example by a node that a small current charges while the flag is set, so that a start-up after the hold is not mistaken for a dip.
 
-Attempt 21 is the circuit now in the schematics and the drawn input stage:
+Attempt 21 was put into the schematics and the drawn input stage as follows:
 
 | Device | Cell | Size | Purpose |
 |---|---|---|---|
@@ -177,6 +177,8 @@ Attempt 21 is the circuit now in the schematics and the drawn input stage:
 | HOLD | input_stage | input | closes the G1 return while high |
 
 The GP and GN damper gates get no treatment through the hold. GDN is kicked about 1.2 V below its bias when GN falls from VDD to its level after the hold, but the damper gates are back at their bias within 4 us, long before the first row, and GP falls over several microseconds, which kicks GDP by less than 0.2 V.
+
+Attempt 21 was taken out again before it landed. In a clean-clone CI run of it (2026-12-24, stopped after 20 minutes) the operating-point transient of the Miller-loop and outer-loop benches took 200 to 290 s a run instead of about 95 s, one Miller-loop run took 746 s, and two runs failed with too small a timestep (Miller loop at tt with 4.2 nF, 0.1 mA and VREF 2.7 V, outer loop at ff_hot at the same point), so the buffer lost its operating point at points the specification rows need. The circuit is back to the one before attempt 18, with the output PMOS at 640/0.45 and RDP at 0.7 MOhm, where the error at turn-on is 57 to 79 mV over the three corners (`signoff run signoff/arkdamp.toml`, 2026-12-24). The flag logic needs a form whose transient from zero settles as easily as the rest of the buffer, and the lower flag a bound in time, before the freeze can return.
 
 ## Reference change lit a selected row
 
