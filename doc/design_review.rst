@@ -131,7 +131,7 @@ The plan was reviewed twice by readers who had only the specification and the pl
      - serious
      - The CI run took 1923 s on 8 cores, most of it in the Miller-loop bench, whose transient operating point ran three times.
      - One transient operating point per run (keepopinfo), both injections of the Miller loop in one sweep, a 60 us operating-point transient in the small-signal benches, and a frame with three rotating row lines. The Req bank's slow gate drivers, 544 of the buffer's devices, set about three quarters of every simulation, so each bit slice now has minimum inverters (7 devices instead of 17), and a transient operating point of one buffer takes 19 s instead of 48 s. The UGB bench runs its two codes in turn on one buffer, which halves its cost. The planted faults aim at single short runs.
-     - the CI wall time printed by ``.ci/run``, 1591 s on a clean clone against 1500 s, so ``ci-time`` stays in pending
+     - the CI wall time printed by ``.ci/run``: 1591 s on a clean clone against 1500 s before the model benches joined, 1788 s with them (2026-12-24); the configurations now run side by side, and seven cheaper routes to the operating point were tried and dropped (design notes), so ``ci-time`` stays in pending
    * - D7
      - minor
      - The README's results table was a placeholder.
@@ -146,4 +146,4 @@ The plan was reviewed twice by readers who had only the specification and the pl
      - serious
      - The model bench compared only the outer loop, so the model's Miller loop, which set the grid's worst margin (42.8 deg at code 32 with two LEDs at tt), was never checked against the transistors, and no planted fault moved a model figure.
      - The model bench also simulates the transistors' Miller loop at the twelve points (current injection at the MIL/FR break, FB held by taking off its share measured in the outer run), and its figure is the larger difference of the two loops. The node model's sensing pair gained its tail node and capacitances, and the gaps in the second stage and at OUT were closed (design notes). A slip of Cm2 to a tenth is planted.
-     - rows ``model_phase_margin`` and ``model_grid_phase_margin`` at every corner; fault ``tests/faults/cm2_width.patch`` fails ``model_grid_phase_margin``. The model stays 4 to 5.6 deg optimistic on Miller-loop crossings near 0.5 to 1 MHz (47.7 deg on the transistors against 52.2 deg at the grid's worst point at tt), listed in pending
+     - rows ``model_phase_margin`` and ``model_grid_phase_margin`` at every corner; fault ``tests/faults/cm2_width.patch`` fails ``model_grid_phase_margin``. On the circuit of 2026-12-24 the model is within 3.33 deg of the transistors at every corner; its block runs hold VBP and IBIAS with ideal sources, listed in pending

@@ -92,33 +92,34 @@ The input stage, the Req bank and Cc are drawn by `layout/core.py` from the kit'
 
 ## Results
 
-The figures below are the worst of each row over tt, ss_cold and ff_hot from `signoff run signoff/arkdamp.toml` on 2026-12-23, on the circuit of this revision. In that run the input stage, the Req bank and Cc were simulated from their extraction and the other four cells from their schematics. signoff calls such a mixed netlist "schematic" in its own table. The UGB bench was changed after that run to take its two codes in turn on one buffer instead of two buffers side by side; at tt it gives the same ratio within 0.01. The whole table, with every value, is in `build/signoff/arkdamp/spec/` after `make check`.
+The figures below are the worst of each row over tt, ss_cold and ff_hot from the clean-clone CI run (`.ci/run`, which runs `make check`) of commit a239dc5 on 2026-12-24. In that run the input stage, the Req bank and Cc were simulated from their extraction and the other four cells from their schematics. signoff calls such a mixed netlist "schematic" in its own table. The two model rows come from the model benches: `model_phase_margin` compares the model, fitted to block simulations at that corner, with the transistors, and `model_grid_phase_margin` is the model's own worst margin over the allowed grid. The whole table, with every value, is in `build/signoff/arkdamp/spec/` after `make check`.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| `phase_margin` | at least 45 deg | 65.14 deg | ff_hot cload=8.4e-09 iload=0.0001 vref=1.5 | met |
-| `miller_loop_phase_margin` | at least 45 deg | 52.57 deg | ss_cold cload=4.2e-09 iload=0.005 vref=1.5 | met |
-| `phase_margin_60` | at least 60 deg | 74.564 deg | tt cload=8.4e-09 iload=0.0001 vref=1.5 | met (stretch) |
-| `ugb_ratio` | at least 4 | 7.1382 | ff_hot vref=1.5 | met |
-| `offset` | at least -10, at most 10 mV | 7.9869 mV | tt vref=1.5, 3sigma of 30 samples | met |
-| `load_regulation` | at most 5 mV | 1.272 mV | ss_cold vref=1.5 | met |
-| `undershoot` | at most 300 mV | 251.47 mV | ff_hot vref=1.5 | met |
-| `settling` | at most 20 us | 18.735 us | ss_cold vref=2.7 | met |
-| `quiescent_current` | at most 350 uA | 319.58 uA | tt | met |
-| `scan` | at most 10 mV | 7.3772 mV | ss_cold | met |
-| `frame` | at most 10 mV | 1.687 mV | tt | met |
-| `model_phase_margin` | at most 6 deg | not built | - | not measured |
-| `noise` | at most 100 uV | 119.12 uV | ff_hot vref=1.5 | missed (stretch) |
-| `offset_systematic` | at least -10, at most 10 mV | -0.20828 mV | ff_hot vref=1.5 | met |
-| `dark_phase_margin` | at least 45 deg | 108.63 deg | ss_cold cload=2e-11 code=32 iload=0 vref=1.5 | met |
-| `dark_miller_loop_phase_margin` | at least 45 deg | 56.169 deg | ff_hot cload=2e-11 code=32 iload=0 vref=1.5 | met |
-| `code_change_excursion` | at most 300 mV | 41.56 mV | ff_hot | met |
-| `turn_on_error` | at most 10 mV | 111.35 mV | ss_cold | missed |
-| `undriven_scan` | at most 10 mV | 7.2132 mV | ss_cold undriven=1 | met |
-| `startup_time` | at most 60 us | 42.273 us | ss_cold ramp=0.0001 vref=2.7 | met |
-| `startup_excursion` | at most 300 mV | 294.49 mV | ff_hot ramp=0.0001 vref=2.7 | met |
+| `phase_margin` | at least 45 deg | 66.325 deg | ff_hot cload=8.4e-09 iload=0.0001 vref=1.5 | met |
+| `miller_loop_phase_margin` | at least 45 deg | 54.888 deg | ss_cold cload=4.2e-09 iload=0.005 vref=1.5 | met |
+| `phase_margin_60` | at least 60 deg | 77.495 deg | tt cload=8.4e-09 iload=0.0001 vref=1.5 | met (stretch) |
+| `ugb_ratio` | at least 4 | 5.6824 | ff_hot vref=1.5 | met |
+| `offset` | at least -10, at most 10 mV | 7.9868 mV | tt vref=1.5, 3sigma of 30 samples | met |
+| `load_regulation` | at most 5 mV | 0.668 mV | ss_cold vref=1.5 | met |
+| `undershoot` | at most 300 mV | 248.53 mV | ff_hot vref=1.5 | met |
+| `settling` | at most 20 us | 15.19 us | ss_cold vref=2.7 | met |
+| `quiescent_current` | at most 350 uA | 321.4 uA | tt | met |
+| `scan` | at most 10 mV | 3.8953 mV | ss_cold | met |
+| `frame` | at most 10 mV | 1.4013 mV | tt | met |
+| `model_phase_margin` | at most 6 deg | 3.329 deg | ss_cold | met |
+| `noise` | at most 100 uV | 117.48 uV | ff_hot vref=1.5 | missed (stretch) |
+| `offset_systematic` | at least -10, at most 10 mV | -0.20825 mV | ff_hot vref=1.5 | met |
+| `dark_phase_margin` | at least 45 deg | 107.81 deg | ss_cold cload=2e-11 code=32 iload=0 vref=1.5 | met |
+| `dark_miller_loop_phase_margin` | at least 45 deg | 63.705 deg | ff_hot cload=2e-11 code=32 iload=0 vref=1.5 | met |
+| `code_change_excursion` | at most 300 mV | 39.134 mV | ff_hot | met |
+| `turn_on_error` | at most 10 mV | 78.791 mV | tt | missed |
+| `undriven_scan` | at most 10 mV | 3.804 mV | ss_cold undriven=1 | met |
+| `startup_time` | at most 60 us | 41.693 us | ss_cold ramp=0.0001 vref=1.5 | met |
+| `startup_excursion` | at most 300 mV | 276.94 mV | ff_hot ramp=0.0001 vref=2.7 | met |
 | `frame_code_rule` | at most 0 | 0 | tt | met |
-| `device_voltage` | at most 3.6 V | 3.6255 V | ff_hot held=1 | missed |
+| `device_voltage` | at most 3.6 V | 3.6252 V | ff_hot held=1 | missed |
+| `model_grid_phase_margin` | at least 45 deg | 55 deg | ff_hot | met |
 
 The rows still missed are listed in `signoff/pending` with their reasons, and the design notes give their causes. The crossings of the specification's ranges that CI does not run are recorded in `runs/crossings.md`.
 

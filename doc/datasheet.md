@@ -83,35 +83,36 @@ The corners of sign-off are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, worst-case 
 
 ## Results
 
-The table repeats the README's results. Every figure comes from one run, `signoff run signoff/arkdamp.toml` of 2026-12-23, and is the worst of its row over tt, ss_cold and ff_hot. In that run the input stage, the Req bank and Cc were simulated from their extraction and the other four cells from their schematics (signoff's own table calls this mixed netlist "schematic"). No figure below comes from the model. The UGB bench was changed after that run to take its two codes in turn on one buffer; at tt it gives the same ratio within 0.01.
+The table repeats the README's results. Every figure comes from one run, the clean-clone CI run of commit a239dc5 on 2026-12-24, and is the worst of its row over tt, ss_cold and ff_hot. In that run the input stage, the Req bank and Cc were simulated from their extraction and the other four cells from their schematics (signoff's own table calls this mixed netlist "schematic"). The rows `model_phase_margin` and `model_grid_phase_margin` come from the model, fitted to block simulations at each corner; every other figure comes from the transistors.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| `phase_margin` | at least 45 deg | 65.14 deg | ff_hot cload=8.4e-09 iload=0.0001 vref=1.5 | met |
-| `miller_loop_phase_margin` | at least 45 deg | 52.57 deg | ss_cold cload=4.2e-09 iload=0.005 vref=1.5 | met |
-| `phase_margin_60` | at least 60 deg | 74.564 deg | tt cload=8.4e-09 iload=0.0001 vref=1.5 | met (stretch) |
-| `ugb_ratio` | at least 4 | 7.1382 | ff_hot vref=1.5 | met |
-| `offset` | at least -10, at most 10 mV | 7.9869 mV | tt vref=1.5, 3sigma of 30 samples | met |
-| `load_regulation` | at most 5 mV | 1.272 mV | ss_cold vref=1.5 | met |
-| `undershoot` | at most 300 mV | 251.47 mV | ff_hot vref=1.5 | met |
-| `settling` | at most 20 us | 18.735 us | ss_cold vref=2.7 | met |
-| `quiescent_current` | at most 350 uA | 319.58 uA | tt | met |
-| `scan` | at most 10 mV | 7.3772 mV | ss_cold | met |
-| `frame` | at most 10 mV | 1.687 mV | tt | met |
-| `model_phase_margin` | at most 6 deg | not built | - | not measured |
-| `noise` | at most 100 uV | 119.12 uV | ff_hot vref=1.5 | missed (stretch) |
-| `offset_systematic` | at least -10, at most 10 mV | -0.20828 mV | ff_hot vref=1.5 | met |
-| `dark_phase_margin` | at least 45 deg | 108.63 deg | ss_cold cload=2e-11 code=32 iload=0 vref=1.5 | met |
-| `dark_miller_loop_phase_margin` | at least 45 deg | 56.169 deg | ff_hot cload=2e-11 code=32 iload=0 vref=1.5 | met |
-| `code_change_excursion` | at most 300 mV | 41.56 mV | ff_hot | met |
-| `turn_on_error` | at most 10 mV | 111.35 mV | ss_cold | missed |
-| `undriven_scan` | at most 10 mV | 7.2132 mV | ss_cold undriven=1 | met |
-| `startup_time` | at most 60 us | 42.273 us | ss_cold ramp=0.0001 vref=2.7 | met |
-| `startup_excursion` | at most 300 mV | 294.49 mV | ff_hot ramp=0.0001 vref=2.7 | met |
+| `phase_margin` | at least 45 deg | 66.325 deg | ff_hot cload=8.4e-09 iload=0.0001 vref=1.5 | met |
+| `miller_loop_phase_margin` | at least 45 deg | 54.888 deg | ss_cold cload=4.2e-09 iload=0.005 vref=1.5 | met |
+| `phase_margin_60` | at least 60 deg | 77.495 deg | tt cload=8.4e-09 iload=0.0001 vref=1.5 | met (stretch) |
+| `ugb_ratio` | at least 4 | 5.6824 | ff_hot vref=1.5 | met |
+| `offset` | at least -10, at most 10 mV | 7.9868 mV | tt vref=1.5, 3sigma of 30 samples | met |
+| `load_regulation` | at most 5 mV | 0.668 mV | ss_cold vref=1.5 | met |
+| `undershoot` | at most 300 mV | 248.53 mV | ff_hot vref=1.5 | met |
+| `settling` | at most 20 us | 15.19 us | ss_cold vref=2.7 | met |
+| `quiescent_current` | at most 350 uA | 321.4 uA | tt | met |
+| `scan` | at most 10 mV | 3.8953 mV | ss_cold | met |
+| `frame` | at most 10 mV | 1.4013 mV | tt | met |
+| `model_phase_margin` | at most 6 deg | 3.329 deg | ss_cold | met |
+| `noise` | at most 100 uV | 117.48 uV | ff_hot vref=1.5 | missed (stretch) |
+| `offset_systematic` | at least -10, at most 10 mV | -0.20825 mV | ff_hot vref=1.5 | met |
+| `dark_phase_margin` | at least 45 deg | 107.81 deg | ss_cold cload=2e-11 code=32 iload=0 vref=1.5 | met |
+| `dark_miller_loop_phase_margin` | at least 45 deg | 63.705 deg | ff_hot cload=2e-11 code=32 iload=0 vref=1.5 | met |
+| `code_change_excursion` | at most 300 mV | 39.134 mV | ff_hot | met |
+| `turn_on_error` | at most 10 mV | 78.791 mV | tt | missed |
+| `undriven_scan` | at most 10 mV | 3.804 mV | ss_cold undriven=1 | met |
+| `startup_time` | at most 60 us | 41.693 us | ss_cold ramp=0.0001 vref=1.5 | met |
+| `startup_excursion` | at most 300 mV | 276.94 mV | ff_hot ramp=0.0001 vref=2.7 | met |
 | `frame_code_rule` | at most 0 | 0 | tt | met |
-| `device_voltage` | at most 3.6 V | 3.6255 V | ff_hot held=1 | missed |
+| `device_voltage` | at most 3.6 V | 3.6252 V | ff_hot held=1 | missed |
+| `model_grid_phase_margin` | at least 45 deg | 55 deg | ff_hot | met |
 
-Three rows are missed. The rail is 20 to 111 mV off VREF when a row's LEDs turn on (`turn_on_error`), because a row change rails N1 and the damper gates then take 2 to 3 us to return to their bias. A full code change kicks a switch gate of the Req bank 20 to 33 mV above VDD, which at ff_hot is the 3.6 V bound itself (`device_voltage`, 3.63 V, recorded as out of reach after three driver variants). The output noise at ff_hot is above the stretch row. These rows, the model rows and the settling of 21.7 us at ss, 105 C and 3.0 V with VREF 2.7 V (a crossing outside sign-off) stand in `signoff/pending`, and the design notes give their causes.
+Two binding rows are missed. The rail is 57 to 79 mV off VREF when a row's LEDs turn on (`turn_on_error`), because a large rail event winds up the N1 damper gate, which then takes 2 to 3 us to return to its bias (design notes, "Rail not back at LED turn-on"). A full code change kicks a switch gate of the Req bank about 25 mV above VDD, which at ff_hot is the 3.6 V bound itself (`device_voltage`, 3.625 V, recorded as out of reach after three driver variants). The output noise at ff_hot is above the stretch row. These rows stand in `signoff/pending` with the other open items, and the design notes give their causes.
 
 ## Curves
 

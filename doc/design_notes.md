@@ -250,3 +250,5 @@ The node model now has the tail node TS with the pair's gate-source, gate-drain 
 The model now follows the transistors over the twelve points within 1.49 deg on the outer loop and 4.92 deg on the Miller loop at tt, 0.88 and 4.91 deg at ss_cold, and 1.22 and 5.64 deg at ff_hot. The Miller loop remains 4 to 5.6 deg optimistic where it crosses near 0.5 to 1 MHz (5 mA, and code 32 with few LEDs), although every block fit is within 1 deg there. The transistors' own Miller loop at the grid's worst point, code 32 with two LEDs at 0.21 mA and VREF 1.5 V, has 47.7 deg at 1.09 MHz at tt, where the model gives 52.2 deg and the model before these changes gave 42.8 deg. The remaining gap therefore comes from coupling between blocks that the block runs hold off with ideal bias sources (VBP and IBIAS carry AC in the buffer), and it is open.
 
 The Miller loop of the transistors is read from a current injection where the Miller current enters the input stage, in closed loop, with FB's share taken off through the outer run of the same point. At tt the voltage injection of the Miller-loop bench changed no margin by more than 0.01 deg at any of the twelve points, because the 1:K sink's drain at MIL has far more impedance than FR, so the bench leaves it out. Two runs of one buffer at each point cost less than the three copies of the Miller-loop bench, and less than one process with the three copies, which took 64 s against 17 s for one copy at 8.4 nF and 112 s against 27 s at 20 pF (tt, alone on the machine): the device evaluations scale with the copies, the matrix factorisation grows faster. A loop deck that started three copies from the nodesets of one transient operating point converged at code 32 but not at codes 0 and 23, as the note above found for the pm deck.
+
+These figures were taken on the circuit with the 500/0.45 output PMOS. With the 640/0.45 PMOS, the 7.6 pF Cm2 and RDP at 0.7 MOhm, the clean-clone CI run of 2026-12-24 gives the model within 1.76 deg on the outer loop and 2.55 deg on the Miller loop at tt, 1.28 and 3.33 deg at ss_cold, and 2.19 and 3.16 deg at ff_hot, and the model's worst margin over the allowed grid is 55.25, 55.35 and 55.0 deg. The transistors' Miller loop at code 32 with two LEDs (348 pF, 0.21 mA, VREF 1.5 V) has 52.0 deg at ff_hot on that circuit (`signoff sim signoff/arkdamp.toml inner --corner ff_hot` at that point).
