@@ -155,11 +155,11 @@ The node model is fitted at each corner from simulations of the blocks alone: th
 
 | Corner | Outer loop, largest difference | Miller loop, largest difference | Worst allowed margin of the model |
 |---|---|---|---|
-| tt | 1.49 deg | 4.92 deg | 52.1 deg (Miller loop, code 32, 2 LEDs) |
-| ss_cold | 0.88 deg | 4.91 deg | 52.9 deg (Miller loop, code 32, 3 LEDs) |
-| ff_hot | 1.22 deg | 5.64 deg | 51.4 deg (Miller loop, code 32, 2 LEDs) |
+| tt | 1.76 deg | 2.55 deg | 55.25 deg |
+| ss_cold | 1.28 deg | 3.33 deg | 55.35 deg |
+| ff_hot | 2.19 deg | 3.16 deg | 55.0 deg |
 
-The map and `runs/model-sweep.csv` come from `make model-sweep`, which runs the `model_grid` bench at each corner and evaluates the model at every code and LED count, the forbidden part included. Over the allowed region the outer loop keeps more than 94 deg at every corner. The Miller loop is lowest at code 32 with one to six LEDs lit, where it crosses near 1 MHz. There the model is about 4.5 deg optimistic (4 to 5.6 deg at the 5 mA points of the table): at code 32 with two LEDs, 0.21 mA and VREF 1.5 V at tt the transistors give 47.7 deg against the model's 52.2 deg. Read the Miller-loop map near code 32 and few LEDs with that in mind (design notes, "Model Miller loop off the transistors at code 32").
+The differences and margins in the table come from the clean-clone CI run of a239dc5. The map and `runs/model-sweep.csv` come from `make model-sweep`, which runs the `model_grid` bench at each corner and evaluates the model at every code and LED count, the forbidden part included. The model's block runs hold VBP and IBIAS with ideal sources, which the buffer does not, so read the Miller-loop map with the table's differences in mind. On the transistors the Miller loop at code 32 with two LEDs lit (0.21 mA, VREF 1.5 V) has 52.0 deg at ff_hot (design notes, "Model Miller loop off the transistors at code 32").
 
 ## Changes from the 0.15 um BCD design
 
