@@ -3,14 +3,13 @@
 import ast
 import math
 import re
+from dataclasses import fields, replace
 from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
 
 from model.loop import crossings
-from dataclasses import fields, replace
-
 from model.small_signal import CODES, Parameters, closed_loop_gain, miller_loop_gain, outer_loop_gain
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -299,11 +298,15 @@ def closed_loop(parameters, output_table, code, cload, iload, vref, freqs):
     return closed_loop_gain(p, code, freqs)
 
 
-def allowed_points():
+def grid_points(in_allowed_part):
     for leds in range(LEDS + 1):
         for code in range(CODES):
-            if allowed(code, leds):
+            if allowed(code, leds) == in_allowed_part:
                 yield code, leds
+
+
+def allowed_points():
+    return grid_points(True)
 
 
 def worst_allowed(parameters, output_table, vref):
@@ -323,10 +326,7 @@ def worst_allowed(parameters, output_table, vref):
 
 
 def forbidden_points():
-    for leds in range(LEDS + 1):
-        for code in range(CODES):
-            if not allowed(code, leds):
-                yield code, leds
+    return grid_points(False)
 
 
 def worst_forbidden(parameters, output_table, vref):

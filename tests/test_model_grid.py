@@ -135,12 +135,14 @@ def test_predict_without_crossing_fails(monkeypatch):
         grid.predict(case.parameters, case.output_table, 5, 20e-12, 1e-3, 1.5)
 
 
-def test_worst_allowed_skips_codes_below_the_bubble(monkeypatch):
+def fake_predict(parameters, table, code, cload, iload, vref):
     # margins fall with LEDs and rise with code, lowest of all at code 0 and 48 LEDs
-    def fake(parameters, table, code, cload, iload, vref):
-        leds = round((cload - 20e-12) / grid.led_capacitance(grid.led_current()))
-        return {"ugb_hz": 1e5, "pm_deg": 60 + code - leds, "miller_pm_deg": 80 - code + leds / 2}
-    monkeypatch.setattr(grid, "predict", fake)
+    leds = round((cload - 20e-12) / grid.led_capacitance(grid.led_current()))
+    return {"ugb_hz": 1e5, "pm_deg": 60 + code - leds, "miller_pm_deg": 80 - code + leds / 2}
+
+
+def test_worst_allowed_skips_codes_below_the_bubble(monkeypatch):
+    monkeypatch.setattr(grid, "predict", fake_predict)
     worst = grid.worst_allowed(None, None, 1.5)
     print(worst)
 
@@ -167,7 +169,7 @@ def test_worst_forbidden_walks_only_codes_below_the_bubble(monkeypatch):
         leds = round((cload - 20e-12) / grid.led_capacitance(grid.led_current()))
         if code == 0 and leds == 48:
             raise ValueError("outer loop gain never crosses 0 dB")
-        return {"ugb_hz": 1e5, "pm_deg": 60 + code - leds, "miller_pm_deg": 80 - code + leds / 2}
+        return fake_predict(parameters, table, code, cload, iload, vref)
     monkeypatch.setattr(grid, "predict", fake)
     found = grid.worst_forbidden(None, None, 1.5)
     print(found)
