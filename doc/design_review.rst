@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice by readers who had only the specification and the plan. The first review (R1 to R14) was answered by the second revision of the plan. The second review raised four cases (S1 to S4) against that revision. A review of the first whole circuit and its CI run raised D1 to D8, and the first runs of the model bench raised D9. The table gives each failing case, its severity, the fix or the reason for none, and the test or run that covers it.
+The plan was reviewed twice by readers who had only the specification and the plan. The first review (R1 to R14) was answered by the second revision of the plan. The second review raised four cases (S1 to S4) against that revision. A review of the first whole circuit and its CI run raised D1 to D8, the first runs of the model bench raised D9, and a reading of the user documents against the benches raised D10. The table gives each failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -125,7 +125,7 @@ The plan was reviewed twice by readers who had only the specification and the pl
    * - D5
      - serious
      - The rail sat at VDD for the first 27 us after power-up at ss_cold, and no bench covered power-up with late IBIAS or an undriven SCAN.
-     - A power-on hold keeps the output gates off until VDD and IBIAS have been up for about 20 us. A rail forced to either supply and released returns at every corner, so no rail-stuck state is an equilibrium. Plain Newton still fails from zero, so the small-signal benches keep the transient operating point.
+     - A power-on hold keeps the output gates off for about 20 us after IBIAS arrives, with IBIAS applied after VDD is up. A rail forced to either supply and released returns at every corner, so no rail-stuck state is an equilibrium. Plain Newton still fails from zero, so the small-signal benches keep the transient operating point.
      - own rows ``startup_time`` and ``startup_excursion`` (1 us and 100 us ramps, both VREF values, every corner); the 1 ms ramp at typical in the crossings record
    * - D6
      - serious
@@ -147,3 +147,8 @@ The plan was reviewed twice by readers who had only the specification and the pl
      - The model bench compared only the outer loop, so the model's Miller loop, which set the grid's worst margin (42.8 deg at code 32 with two LEDs at tt), was never checked against the transistors, and no planted fault moved a model figure.
      - The model bench also simulates the transistors' Miller loop at the twelve points (current injection at the MIL/FR break, FB held by taking off its share measured in the outer run), and its figure is the larger difference of the two loops. The node model's sensing pair gained its tail node and capacitances, and the gaps in the second stage and at OUT were closed (design notes). A slip of Cm2 to a tenth is planted.
      - rows ``model_phase_margin`` and ``model_grid_phase_margin`` at every corner; fault ``tests/faults/cm2_width.patch`` fails ``model_grid_phase_margin``. On the circuit of 2026-12-24 the model is within 3.33 deg of the transistors at every corner; its block runs hold VBP and IBIAS with ideal sources, listed in pending
+   * - D10
+     - minor
+     - The documents claimed the start-up bounds for IBIAS arriving with VDD, and named neither the IBIAS source nor what the quiescent current counts.
+     - Start-up bounds claimed only for IBIAS after VDD; the source named.
+     - README and datasheet

@@ -163,7 +163,8 @@ C {sg13g2_pr/cap_cmim.sym} 900 1300 0 0 {name=CBOK model=cap_cmim w=36u l=36u m=
 C {lab_pin.sym} 900 1270 0 1 {name=l217 lab=BOK}
 C {lab_pin.sym} 900 1330 0 1 {name=l218 lab=VSS}
 T {1.9 pF, charged at 0.25 uA: BOK takes about
-20 us to rise once VDD and IBIAS are both up} 960 1280 0 0 0.2 0.2 {}
+20 us to rise after IBIAS arrives (timed from
+IBIAS, not VDD; IBIAS must come after VDD is up)} 960 1280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1100 0 0 {name=MKP l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1130 0 1 {name=l219 lab=GP}
 C {lab_pin.sym} 1180 1100 0 0 {name=l220 lab=BOK}
@@ -176,7 +177,7 @@ C {lab_pin.sym} 1520 1070 0 1 {name=l225 lab=VDD}
 C {lab_pin.sym} 1520 1100 0 1 {name=l226 lab=VDD}
 T {While BOK is low, MKP holds the output PMOS off
 and MKN turns the output NMOS on, so the rail stays
-dark through the VDD ramp and until IBIAS is up.
+dark for about 20 us after IBIAS arrives.
 Without it GP lags a fast VDD ramp, because the GP
 dampers' gates are kicked up through CDP, and the
 rail runs to VDD for about 20 us.} 1260 1160 0 0 0.2 0.2 {}

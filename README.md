@@ -42,7 +42,7 @@ The top cell's SPICE port order is `VDD VSS VREF FB OUT IBIAS SCAN0 ... SCAN31`.
 | VREF | input | 1.5 to 2.7 V | gate of the input pair, no DC current |
 | FB | input | equals OUT | inverting input, tied to OUT at the load (Kelvin sense) |
 | OUT | output | 1.5 to 2.7 V | sources 0 to 5 mA into the anode rail |
-| IBIAS | input | 10 uA | bench current into the pin, taken by a diode-connected NMOS to VSS |
+| IBIAS | input | 10 uA | 10 uA pushed into IBIAS from VSS, with 10 MOhm in parallel from IBIAS to VSS, taken by a diode-connected NMOS to VSS; every bias current of the buffer follows the current that reaches the pin |
 | SCAN0 to SCAN31 | input | 0 or VDD | thermometer word, code k has SCAN0 to SCAN(k-1) high, SCANk high puts Rk into Req |
 
 SCAN only drives switch gates through inverters. A weak pull-up on every bit makes an undriven word read code 32, which is stable at every load.
@@ -55,7 +55,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), is the user guide for the b
 
 ## Start-up
 
-Apply VREF before or with VDD, and IBIAS with or after VDD. A power-on hold keeps the rail at VSS, and so the LEDs dark, until VDD and IBIAS have both been up for about 20 us. The rail is then within 10 mV of VREF at most 60 us after IBIAS arrives, with VDD ramps from 1 us to 100 us and SCAN left open, and it never rises more than 300 mV above VREF on the way. Drive SCAN whenever the row controller is ready, since an undriven word reads code 32.
+Apply VREF before or with VDD, and IBIAS once VDD has reached its level (the start-up bench applies it 50 us after the VDD ramp has ended). A power-on hold then keeps the rail at VSS, and so the LEDs dark, for about 20 us. The rail is then within 10 mV of VREF at most 60 us after IBIAS arrives, with VDD ramps of 1 us and 100 us and SCAN left open, and it rises at most 300 mV above VREF on the way (worst over tt, ss_cold and ff_hot, both ramps and both VREF values: 41.7 us and 276.9 mV, rows `startup_time` and `startup_excursion` of the results). The hold is timed from IBIAS, not from VDD, so with IBIAS present during a slow VDD ramp (100 us) it lets go before VDD is up, and the rail rises with VDD far above VREF and can settle later than this bound. Drive SCAN whenever the row controller is ready, since an undriven word reads code 32.
 
 ## Driving the LED matrix
 
@@ -104,7 +104,7 @@ The figures below are the worst of each row over tt, ss_cold and ff_hot from the
 | `load_regulation` | at most 5 mV | 0.668 mV | ss_cold vref=1.5 | met |
 | `undershoot` | at most 300 mV | 248.53 mV | ff_hot vref=1.5 | met |
 | `settling` | at most 20 us | 15.19 us | ss_cold vref=2.7 | met |
-| `quiescent_current` | at most 350 uA | 321.4 uA | tt | met |
+| `quiescent_current` | at most 350 uA | 321.4 uA (I(VDD) plus the 10 uA of IBIAS, at code 0 and VREF 1.5 V) | tt | met |
 | `scan` | at most 10 mV | 3.8953 mV | ss_cold | met |
 | `frame` | at most 10 mV | 1.4013 mV | tt | met |
 | `model_phase_margin` | at most 6 deg | 3.329 deg | ss_cold | met |

@@ -75,7 +75,7 @@ With the rail dark at code 32 (20 pF, no load) the Miller loop had 43.4 deg at f
 
 ## Rail ran to VDD at power-up
 
-The six-row bench at ss_cold showed the rail at VDD for the first 27 us after power-up. Two causes were found in the start-up bench. With IBIAS late, nothing biases the output gates, GP lags VDD by 1.3 to 1.5 V and the output PMOS charges the rail, until GN rises through the floating pair and the output NMOS pulls it back to VSS. With IBIAS present and a 10 us VDD ramp, GP again lags, because the ramp kicks the GP damper gates up through CDP and the dampers take most of what M14 can push into GP. A power-on hold in the second stage now keeps GP at VDD and GN high while a 1.9 pF node, charged at 0.25 uA from IBIAS, rises, so the rail stays at VSS until VDD and the bias have been up for about 20 us. The start-up bench then reaches VREF within 10 mV 36 to 42 us after IBIAS arrives, and the rail never rises more than 294 mV above VREF (startup bench at the three corners, 1 us and 100 us ramps).
+The six-row bench at ss_cold showed the rail at VDD for the first 27 us after power-up. Two causes were found in the start-up bench. With IBIAS late, nothing biases the output gates, GP lags VDD by 1.3 to 1.5 V and the output PMOS charges the rail, until GN rises through the floating pair and the output NMOS pulls it back to VSS. With IBIAS present and a 10 us VDD ramp, GP again lags, because the ramp kicks the GP damper gates up through CDP and the dampers take most of what M14 can push into GP. A power-on hold in the second stage now keeps GP at VDD and GN high while a 1.9 pF node, charged at 0.25 uA from IBIAS, rises, so the rail stays at VSS for about 20 us after the bias arrives. The hold is timed from IBIAS and not from VDD, so it keeps the rail dark only when IBIAS arrives after VDD is up, as in the start-up bench (50 us after the ramp); with IBIAS present during a slow VDD ramp it lets go before VDD is up. The start-up bench then reaches VREF within 10 mV 36 to 42 us after IBIAS arrives, and the rail never rises more than 294 mV above VREF (startup bench at the three corners, 1 us and 100 us ramps).
 
 A rail held at either supply is not an equilibrium. The rail was forced to VDD or VSS through 1 Ohm for 100 us at tt, ss_cold and ff_hot with 8.4 nF, 1 mA and code 32, and then let go. The output stage drove it back at full strength at every corner (20 to 59 mA into the hold), and it was within 10 mV of VREF 13 to 58 us after release. Newton from a nodeset at either rail did not converge to an operating point there. The states seen earlier were transient operating points cut short while the rail was still at VDD.
 
